@@ -1,0 +1,97 @@
+# Values the code uses. Each one is also written in docs/specification.md;
+# tests/format/spec.test compares the two, so change both together.
+namespace eval ::gravik {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cfg [dict create]
+
+    proc cfg {args} {
+        variable cfg
+        if {![dict exists $cfg {*}$args]} {
+            error "gravik: no configuration value [join $args /]"
+        }
+        return [dict get $cfg {*}$args]
+    }
+    proc build_dir {args} {
+        variable root
+        set d [file join $root build {*}$args]
+        file mkdir $d
+        return $d
+    }
+}
+
+set ::gravik::cfg [dict create \
+    template [dict create \
+        row_height 3.33 \
+        site unit \
+        site_width 0.48 \
+        met1_pitch 0.37 \
+        li1_track_x_offset 0.24 \
+        li1_track_x_pitch 0.48 \
+        li1_track_y_offset 0.185 \
+        li1_track_y_pitch 0.37 \
+        vgnd_met1 {-0.245 0.245} \
+        vpwr_met1 {3.085 3.575} \
+        vgnd_li1 {-0.085 0.085} \
+        vpwr_li1 {3.245 3.415} \
+        nwell_y {1.66 3.52} \
+        nwell_x_overhang 0.19 \
+        nsdm_y {-0.19 1.66} \
+        psdm_y {1.66 3.52} \
+        tap_cell sky130_fd_sc_hs__tapvpwrvgnd_1 \
+        fill_cells {sky130_fd_sc_hs__fill_1 sky130_fd_sc_hs__fill_2 sky130_fd_sc_hs__fill_4 sky130_fd_sc_hs__fill_8} \
+        tie_cell sky130_fd_sc_hs__conb_1 \
+    ] \
+    devices {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_hvt} \
+    ports [dict create \
+        gravik__and3or3_1 {A B C Ct Dis VGND VNB VPB VPWR F} \
+    ] \
+    margin [dict create \
+        vdd 1.80 \
+        processes {tt ss} \
+        temperatures {-40 27 125} \
+        rc_styles {nom hrhc lrlc} \
+        limit_mv 100.0 \
+        fanouts {1 4} \
+        judged_fanout 1 \
+        formula_vs_transient_mv 60.0 \
+        settled_beyond_trip_mv 50.0 \
+    ] \
+    weights [dict create \
+        gravik__and3or3_1 [dict create A 1 B 1 C 1 Ct 2 k 3] \
+        tolerance_pct 5.0 \
+    ] \
+    rc_styles [dict create \
+        nom ngspice() \
+        hrhc ngspice(hrhc) \
+        lrlc ngspice(lrlc) \
+    ] \
+    liberty [dict create \
+        corners [dict create \
+            tt_027C_1v80 [dict create process tt temp 27 vdd 1.80 rc nom] \
+            ss_125C_1v60 [dict create process ss temp 125 vdd 1.60 rc hrhc] \
+        ] \
+        slew_lower_pct 20.0 \
+        slew_upper_pct 80.0 \
+        delay_pct 50.0 \
+        index_1_ns {0.02 0.1 0.4} \
+        index_2_pf {0.001 0.005 0.02} \
+        regen_rel_pct 1.0 \
+        regen_abs_ps 0.5 \
+        resim_rel_pct 5.0 \
+        resim_abs_ps 2.0 \
+    ] \
+    lvs [dict create \
+        w_tolerance_pct 1.0 \
+        l_tolerance_pct 1.0 \
+    ] \
+    block [dict create \
+        clock_period_ns 10.0 \
+        input_delay_ns 1.0 \
+        output_delay_ns 1.0 \
+        derate_early 0.95 \
+        derate_late 1.05 \
+        max_transition_ns 1.5 \
+        max_capacitance_pf 0.1 \
+        corners [dict create tt_027C_1v80 nom ss_125C_1v60 hrhc] \
+    ] \
+]
