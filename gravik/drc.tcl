@@ -71,8 +71,13 @@ namespace eval ::gravik::drc {
                 load @TOP@
                 select top cell
                 expand
+                # an empty cell still gets a unit box: look for paint,
+                # labels or subcells under the box instead
                 set b [box values]
-                if {[lindex $b 0] >= [lindex $b 2] || [lindex $b 1] >= [lindex $b 3]} {
+                select area
+                set w [what -list]
+                select clear
+                if {[lindex $w 0] eq "" && [lindex $w 1] eq "" && [lindex $w 2] eq ""} {
                     puts "GRAVIK_EMPTY $b"
                 } else {
                     drc euclidean on

@@ -34,6 +34,7 @@ namespace eval ::gravik::util {
     # $dir/<log>; returns the log text. A non-zero exit is an error.
     proc magic {dir script {log magic.out}} {
         need_tool magic
+        set dir [file normalize $dir]
         file mkdir $dir
         set sf [file join $dir [file rootname $log].tcl]
         set fh [open $sf w]; puts $fh $script; puts $fh "quit -noprompt"; close $fh
@@ -41,7 +42,7 @@ namespace eval ::gravik::util {
         set cwd [pwd]
         cd $dir
         try {
-            set rc [catch {exec magic -dnull -noconsole -rcfile [magicrc] $sf > $lf 2>@1 < /dev/null} msg]
+            set rc [catch {exec magic -dnull -noconsole -rcfile [magicrc] $sf < /dev/null > $lf 2>@1} msg]
         } finally { cd $cwd }
         set text [readfile $lf]
         if {$rc} { error "gravik: magic failed in $dir: $msg\n[string range $text end-2000 end]" }
