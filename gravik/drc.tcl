@@ -28,26 +28,6 @@ namespace eval ::gravik::drc {
         return $out
     }
 
-    # Magic in batch on a script in $dir, as ::gravik::util::magic does; that
-    # one puts '2>@1' before '< /dev/null', which Tcl's exec refuses ("must
-    # specify 2>@1 as last word"), so this copy orders the redirections right.
-    # Returns the log text; a non-zero exit is an error.
-    proc magic_run {dir script log} {
-        ::gravik::util::need_tool magic
-        file mkdir $dir
-        set sf [file join $dir [file rootname $log].tcl]
-        ::gravik::util::writefile $sf "$script\nquit -noprompt\n"
-        set lf [file join $dir $log]
-        set cwd [pwd]
-        cd $dir
-        try {
-            set rc [catch {exec magic -dnull -noconsole -rcfile [::gravik::util::magicrc] $sf < /dev/null > $lf 2>@1} msg]
-        } finally { cd $cwd }
-        set text [::gravik::util::readfile $lf]
-        if {$rc} { error "gravik: magic failed in $dir: $msg\n[string range $text end-2000 end]" }
-        return $text
-    }
-
     proc need_gds {gds} {
         if {![file isfile $gds]} { error "gravik: no GDS file $gds" }
         if {[file size $gds] == 0} { error "gravik: GDS file $gds is empty" }
@@ -97,7 +77,7 @@ namespace eval ::gravik::drc {
             puts "GRAVIK_END"
         }]
         set t0 [clock milliseconds]
-        set log [magic_run $rundir $script magic_drc.out]
+        set log [::gravik::util::magic $rundir $script magic_drc.out]
         set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
         set begin 0; set end 0; set tiles ""; set boxes ""; set style ""
         set why [dict create]

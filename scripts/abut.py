@@ -26,8 +26,8 @@ SITE = 0.48
 ROW = 3.33
 TAP = "sky130_fd_sc_hs__tapvpwrvgnd_1"
 HS_BESIDE = ["sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hs__buf_2", "sky130_fd_sc_hs__fill_1"]
-# cell boundary layers, in the order they are looked for
-BOUNDARY_LAYERS = [(235, 4), (81, 4), (236, 0)]
+# cell boundary layers, in the order they are looked for: prBoundary, areaid.sc
+BOUNDARY_LAYERS = [(235, 4), (81, 4)]
 
 
 def fail(msg):
@@ -36,8 +36,8 @@ def fail(msg):
 
 
 def boundary(layout, cell):
-    """Box of the cell's boundary layer (prBoundary 235/4, areaid.sc 81/4,
-    236/0), else its bounding box, in dbu."""
+    """Box of the cell's boundary layer (prBoundary 235/4, else areaid.sc
+    81/4), else its bounding box, in dbu."""
     for (l, d) in BOUNDARY_LAYERS:
         li = layout.find_layer(l, d)
         if li is None:
