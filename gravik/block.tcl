@@ -19,6 +19,25 @@ namespace eval ::gravik::block {
     variable or_seed 42
 }
 
+# Run a Python script with $PYTHON_EXE (KLayout's module); returns stdout.
+# A non-zero exit is an error carrying stderr.
+proc ::gravik::block::py {script args} {
+    if {![info exists ::env(PYTHON_EXE)]} { error "gravik: PYTHON_EXE is not set" }
+    if {![file isfile $script]} { error "gravik: no script $script" }
+    lassign [chan pipe] er ew
+    set rc [catch {exec -ignorestderr $::env(PYTHON_EXE) $script {*}$args 2>@ $ew} out]
+    close $ew
+    set err [read $er]; close $er
+    if {$rc} { error "gravik: [file tail $script] failed: $out\n$err" }
+    return $out
+}
+
+proc ::gravik::block::need_gds {gds} {
+    if {![file isfile $gds]} { error "gravik: no GDS file $gds" }
+    if {[file size $gds] == 0} { error "gravik: GDS file $gds is empty" }
+    return [file normalize $gds]
+}
+
 proc ::gravik::block::src_dir {} { return [file join $::gravik::root block] }
 
 # The cell's views, made by other steps.
@@ -244,7 +263,7 @@ proc ::gravik::block::hs_cells_spice {cells dir} {
             }
         }]
     }
-    set log [::gravik::drc::magic_run $dir $script magic_hs_cells.out]
+    set log [::gravik::util::magic $dir $script magic_hs_cells.out]
     set out ""
     foreach c $cells {
         if {[string first "GRAVIK_NOCELL $c" $log] >= 0} { error "gravik: no cell $c in $hs" }
@@ -261,7 +280,7 @@ proc ::gravik::block::hs_cells_spice {cells dir} {
 # Magic extraction of a GDS (hierarchical, ext2spice lvs). Returns the path
 # of the SPICE netlist.
 proc ::gravik::block::extract_gds {gds top dir} {
-    set gds [::gravik::drc::need_gds $gds]
+    set gds [need_gds $gds]
     file mkdir $dir
     set dir [file normalize $dir]
     set out [file join $dir $top.spice]
@@ -279,10 +298,243 @@ proc ::gravik::block::extract_gds {gds top dir} {
             puts "GRAVIK_EXTRACTED"
         }
     }]
-    set log [::gravik::drc::magic_run $dir $script magic_extract.out]
+    set log [::gravik::util::magic $dir $script magic_extract.out]
     if {[string first GRAVIK_NOTOP $log] >= 0} { error "gravik: no cell $top in $gds" }
     if {[string first GRAVIK_EXTRACTED $log] < 0 || ![file exists $out]} {
         error "gravik: Magic extraction of $gds did not finish (log $dir/magic_extract.out)"
     }
+    return $out
+}
+
+# netgen on a layout SPICE against the reference: the flow's Verilog with
+# power pins plus SPICE files of its cells. netgen exits 0 whatever the
+# result, so its report is parsed: a pass is the line "Circuits match
+# uniquely." in the comparison of $top, with no property errors, and no
+# cell of either side left as a black box (placeholder).
+proc ::gravik::block::netgen {layout_spice ref_v ref_spices top dir} {
+    ::gravik::util::need_tool netgen
+    set setup [file join [::gravik::util::techdir] netgen [::gravik::util::pdk]_setup.tcl]
+    foreach f [list $layout_spice $ref_v $setup {*}$ref_spices] {
+        if {![file isfile $f]} { error "gravik: LVS input $f is missing" }
+        if {[file size $f] == 0} { error "gravik: LVS input $f is empty" }
+    }
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set report [file join $dir lvs.report]
+    file delete $report
+    set script "set l \[readnet spice [list [file normalize $layout_spice]]\]\n"
+    set first 1
+    foreach s $ref_spices {
+        if {$first} {
+            append script "set r \[readnet spice [list [file normalize $s]]\]\n"
+            set first 0
+        } else {
+            append script "readnet spice [list [file normalize $s]] \$r\n"
+        }
+    }
+    append script "readnet verilog [list [file normalize $ref_v]] \$r\n"
+    append script "lvs \"\$l $top\" \"\$r $top\" [list $setup] [list $report]\n"
+    append script "puts GRAVIK_NETGEN_END\n"
+    ::gravik::util::writefile [file join $dir netgen.tcl] $script
+    set log [file join $dir netgen.log]
+    set cwd [pwd]
+    cd $dir
+    try {
+        set rc [catch {exec netgen -batch source [file join $dir netgen.tcl] < /dev/null > $log 2>@1} msg]
+    } finally { cd $cwd }
+    if {$rc} { error "gravik: netgen failed: $msg (log $log)" }
+    return [netgen_verdict $report $log $top]
+}
+
+# Read netgen's report and log. Returns {match 0|1 why {...} report R}.
+# A match needs: "Final result: Circuits match uniquely.", every comparison
+# ending in "Netlists match uniquely." (not "... with property errors"), no
+# line about property errors, no mismatch or failed pin matching, and no
+# placeholder (black-box) cell except the kit devices of gravik/config.tcl
+# (devices), which ext2spice writes as subcircuit calls.
+proc ::gravik::block::netgen_verdict {report log top} {
+    if {![file exists $log]} { error "gravik: no netgen log $log" }
+    set logtext [::gravik::util::readfile $log]
+    if {[string first GRAVIK_NETGEN_END $logtext] < 0} {
+        error "gravik: netgen did not run to its end (log $log)"
+    }
+    if {![file exists $report]} { error "gravik: netgen wrote no report $report (log $log)" }
+    set text [::gravik::util::readfile $report]
+    set why {}
+    set finals [regexp -all -inline -line {^Final result:\s*(.*)$} $text]
+    if {[llength $finals] != 2} {
+        lappend why "[expr {[llength $finals] / 2}] 'Final result' lines in $report, not one"
+    } elseif {[string trim [lindex $finals 1]] ne "Circuits match uniquely."} {
+        lappend why "final result: [lindex $finals 1]"
+    }
+    set results [regexp -all -inline -line {^(?:Netlists|Circuits) (?:match|do not match).*$} $text]
+    set nresults 0
+    foreach r $results {
+        if {[string match "Circuits match uniquely." $r]} continue
+        incr nresults
+        if {$r ne "Netlists match uniquely."} { lappend why "comparison result: $r" }
+    }
+    if {$nresults == 0} { lappend why "no comparison result in $report" }
+    # the top cell is compared: its pin lists and its device classes
+    if {![regexp -line "^Device classes $top and $top are equivalent\\.$" $text]} {
+        lappend why "no equivalence of $top in $report"
+    }
+    foreach {f t} [list report $text log $logtext] {
+        foreach line [split $t \n] {
+            set low [string tolower $line]
+            if {[string first "property error" $low] >= 0} { lappend why "$f: $line" }
+            if {[string first "do not match" $low] >= 0} { lappend why "$f: $line" }
+            if {[string first "failed pin matching" $low] >= 0} { lappend why "$f: $line" }
+            if {[string first "mismatch" $low] >= 0} { lappend why "$f: $line" }
+            if {[regexp {cell (\S+) is a placeholder} $line -> c] ||
+                [regexp {[Cc]ell (\S+) and .* cell (\S+) are black boxes} $line -> c]} {
+                if {![kit_device $c]} { lappend why "$f: placeholder cell $c" }
+            }
+        }
+    }
+    # netgen names the placeholder it makes in its log only as "Creating
+    # placeholder cell definition." after the cell's first use: count them
+    # against the kit devices the report lists as black boxes
+    set made [regexp -all {Creating placeholder cell definition} $logtext]
+    set boxes [lsort -unique [regexp -all -inline {cell \S+ is a placeholder} $text]]
+    set kit 0
+    foreach b $boxes { if {[kit_device [lindex $b 1]]} { incr kit } }
+    if {$made > 2 * $kit} {
+        lappend why "netgen made $made placeholder cells for $kit kit devices"
+    }
+    return [dict create match [expr {![llength $why]}] why [lsort -unique $why] report $report]
+}
+
+proc ::gravik::block::kit_device {name} {
+    foreach d [::gravik::cfg devices] {
+        if {$name eq "sky130_fd_pr__$d"} { return 1 }
+    }
+    return 0
+}
+
+# ---------------------------------------------------------------- GDS audit
+# Layers the flow may draw in the top cell: li1..met5 (67..72) drawing 20,
+# pin 16, label 5; the prBoundary 235/4. Routing on any other datatype (the
+# stock sky130hs .lyt writes it on /0) is seen by neither DRC deck.
+proc ::gravik::block::allowed_top_layer {ld} {
+    lassign [split $ld /] l d
+    if {$l >= 67 && $l <= 72 && $d in {20 16 5}} { return 1 }
+    return [expr {$ld eq "235/4"}]
+}
+
+# Returns {ok 0|1 why {...} layers {L/D N ...} cells {name state ...}}.
+proc ::gravik::block::check_gds {gds top} {
+    set gds [need_gds $gds]
+    set out [py [file join [src_dir] gds_layers.py] $gds $top]
+    set layers [dict create]; set cells [dict create]; set tops ""
+    foreach line [split $out \n] {
+        if {[regexp {^top (\d+/\d+) (\d+)$} $line -> ld n]} {
+            dict set layers $ld $n
+        } elseif {[regexp {^cell (\S+) (shapes|empty)$} $line -> c st]} {
+            dict set cells $c $st
+        } elseif {[regexp {^tops (\d+)$} $line -> tops]} {
+        } elseif {[string trim $line] ne ""} {
+            error "gravik: unread line from gds_layers.py: '$line'"
+        }
+    }
+    if {$tops eq ""} { error "gravik: gds_layers.py gave no top count for $gds" }
+    set why {}
+    if {$tops != 1} { lappend why "$tops top cells" }
+    foreach l {68 69 70 71 72} {
+        if {![dict exists $layers $l/20]} { lappend why "no routing on $l/20 in $top" }
+    }
+    dict for {ld n} $layers {
+        if {![allowed_top_layer $ld]} { lappend why "$n shapes on $ld in $top" }
+    }
+    if {![dict size $cells]} { lappend why "no cells below $top" }
+    dict for {c st} $cells {
+        if {$st ne "shapes"} { lappend why "placeholder cell $c (empty)" }
+    }
+    return [dict create ok [expr {![llength $why]}] why $why layers $layers cells $cells]
+}
+
+# ---------------------------------------------------------------- sign-off
+# DRC of a routed GDS with both tools: Magic full DRC on the GDS itself, the
+# KLayout deck on a copy whose pins (datatype 16) are also on drawing 20.
+proc ::gravik::block::drc {gds top dir} {
+    set gds [need_gds $gds]
+    file mkdir $dir
+    set magic [::gravik::drc::magic_full $gds $top [file join $dir magic]]
+    set pinned [::gravik::drc::pins_to_drawing $gds [file join $dir klayout [file rootname [file tail $gds]]_pins.gds]]
+    set kl [::gravik::drc::klayout $pinned $top [file join $dir klayout]]
+    return [dict create magic $magic klayout $kl]
+}
+
+# The reference SPICE of the cells in a netlist: hs cells extracted by Magic
+# from the hs GDS, the gravik cell from its hand schematic.
+proc ::gravik::block::reference_cells {netlist dir} {
+    variable top
+    variable cell
+    set masters [netlist_masters $netlist $top]
+    set hs {}; set files {}
+    foreach m $masters {
+        if {$m eq $cell} {
+            set sch [dict get [cell_views] spice]
+            if {![file isfile $sch]} { error "gravik: no schematic $sch" }
+            lappend files $sch
+        } elseif {[string match sky130_fd_sc_hs__* $m]} {
+            lappend hs $m
+        } else {
+            error "gravik: the block netlist $netlist uses cell $m, which has no reference"
+        }
+    }
+    if {![llength $hs]} { error "gravik: no hs cell in $netlist" }
+    set f [::gravik::util::writefile [file join $dir hs_cells.spice] [hs_cells_spice $hs [file join $dir hs_cells]]]
+    return [linsert $files 0 $f]
+}
+
+# LVS of a routed GDS against a Verilog netlist with power pins.
+proc ::gravik::block::lvs {gds netlist top dir} {
+    set gds [need_gds $gds]
+    if {![file isfile $netlist]} { error "gravik: no LVS netlist $netlist" }
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set refs [reference_cells $netlist $dir]
+    set lay [extract_gds $gds $top [file join $dir extract]]
+    return [netgen $lay $netlist $refs $top [file join $dir netgen]]
+}
+
+# Flow + audit + DRC + LVS. Returns a dict; passed is 1 only when the GDS
+# audit is clean, both DRC counts are 0 and LVS matches.
+proc ::gravik::block::signoff {{variant auto}} {
+    variable top
+    set t0 [clock milliseconds]
+    set flow [flow $variant]
+    set variant [dict get $flow variant]
+    set dir [file join [dict get $flow dir] signoff]
+    file delete -force $dir
+    file mkdir $dir
+    set gds [dict get $flow gds]
+    set audit [check_gds $gds $top]
+    set t1 [clock milliseconds]
+    set drc [drc $gds $top [file join $dir drc]]
+    set t2 [clock milliseconds]
+    set netlist [final_netlist [dict get $flow odb] [file join $dir ${top}_pwr.v]]
+    set lvs [lvs $gds $netlist $top [file join $dir lvs]]
+    set t3 [clock milliseconds]
+    set passed [expr {[dict get $audit ok] && [dict get $drc magic count] == 0
+                      && [dict get $drc klayout count] == 0 && [dict get $lvs match]}]
+    set r [dict create variant $variant passed $passed flow $flow audit $audit drc $drc lvs $lvs \
+        netlist $netlist \
+        seconds [dict create flow [dict get $flow seconds] drc [expr {($t2 - $t1) / 1000.0}] \
+                     lvs [expr {($t3 - $t2) / 1000.0}] total [expr {($t3 - $t0) / 1000.0}]]]
+    ::gravik::util::writefile [file join $dir signoff.txt] [report $r]
+    return $r
+}
+
+proc ::gravik::block::report {r} {
+    set out "gravik block sign-off, variant [dict get $r variant]\n"
+    append out "flow: [dict get $r flow gds] (reused [dict get $r flow reused], [dict get $r flow seconds] s)\n"
+    append out "GDS audit: [expr {[dict get $r audit ok] ? "clean" : [join [dict get $r audit why] {; }]}]\n"
+    append out "Magic DRC: [dict get $r drc magic count] errors\n"
+    append out "KLayout DRC: [dict get $r drc klayout count] errors\n"
+    append out "LVS: [expr {[dict get $r lvs match] ? "Circuits match uniquely." : [join [dict get $r lvs why] {; }]}]\n"
+    append out "seconds: [dict get $r seconds]\n"
+    append out "passed: [dict get $r passed]\n"
     return $out
 }
