@@ -92,6 +92,10 @@ namespace eval ::gravik::drc {
                 {^GRAVIK_BOXES ([0-9]+)$} { set boxes [lindex $m 1] }
                 {^GRAVIK_STYLE (.*)$} { set style [lindex $m 1] }
                 {^GRAVIK_} { error "gravik: unread Magic DRC line '$line'" }
+                {^Error while reading|Unexpected EOF|^CIF file read error} {
+                    # Magic goes on after a bad GDS record: its cells may be cut
+                    error "gravik: Magic could not read $gds: $line"
+                }
             }
         }
         if {!$begin || !$end} { error "gravik: Magic DRC did not run to its end in $rundir (see magic_drc.out)" }
@@ -249,8 +253,16 @@ namespace eval ::gravik::drc {
     proc arrays {gds cell rundir} {
         set gds [need_gds $gds]
         file mkdir $rundir
+        # beside the cell in the array: an inverter, a buffer and the
+        # smallest fill cell of the configuration
+        set fill [lindex [lsort -command {apply {{a b} {
+            expr {[regexp -inline {[0-9]+$} $a] - [regexp -inline {[0-9]+$} $b]}
+        }}} [::gravik::cfg template fill_cells]] 0]
         set out [python abut.py --gds $gds --cell $cell --out-dir [file normalize $rundir] \
-                    --hs-gds [::gravik::util::hs_gds]]
+                    --hs-gds [::gravik::util::hs_gds] \
+                    --site [::gravik::cfg template site_width] --row [::gravik::cfg template row_height] \
+                    --tap [::gravik::cfg template tap_cell] \
+                    --beside sky130_fd_sc_hs__inv_1,sky130_fd_sc_hs__buf_2,$fill]
         set res [dict create]
         foreach line [split $out \n] {
             if {[regexp {^written (\S+) (\S+) (\S+)$} $line -> what path top]} {

@@ -4,12 +4,16 @@
 Run with $PYTHON_EXE (KLayout's Python module):
 
   abut.py --gds CELL.gds --cell NAME --out-dir DIR [--hs-gds HS.gds]
-          [--arrangement taps|array|both]
+          [--arrangement taps|array|both] [--site UM] [--row UM]
+          [--tap CELL] [--beside CELL,CELL,...]
 
-taps  : tapvpwrvgnd_1, the cell, tapvpwrvgnd_1, abutted on the site grid.
+taps  : tap, the cell, tap, abutted on the site grid.
 array : two rows; row 2 is mirrored about x and shares the VPWR rail with
-        row 1 as standard-cell rows do. Each row: tap, cell, cell,
-        inv_1, buf_2, fill_1, tap.
+        row 1 as standard-cell rows do. Each row: tap, cell, cell, the
+        --beside cells, tap.
+Defaults: site 0.48, row 3.33, tap sky130_fd_sc_hs__tapvpwrvgnd_1, beside
+sky130_fd_sc_hs__inv_1,sky130_fd_sc_hs__buf_2,sky130_fd_sc_hs__fill_1
+(gravik/drc.tcl passes the site, row, tap and fill from gravik/config.tcl).
 
 The cells are copied from their GDS files into the written GDS only (under
 the build folder given by --out-dir). One line per written file goes to
@@ -25,7 +29,7 @@ import klayout.db as db
 SITE = 0.48
 ROW = 3.33
 TAP = "sky130_fd_sc_hs__tapvpwrvgnd_1"
-HS_BESIDE = ["sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hs__buf_2", "sky130_fd_sc_hs__fill_1"]
+HS_BESIDE = "sky130_fd_sc_hs__inv_1,sky130_fd_sc_hs__buf_2,sky130_fd_sc_hs__fill_1"
 # cell boundary layers, in the order they are looked for: prBoundary, areaid.sc
 BOUNDARY_LAYERS = [(235, 4), (81, 4)]
 
@@ -84,7 +88,12 @@ def main():
         os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
         "platforms", "sky130hs", "gds", "sky130_fd_sc_hs.gds"))
     ap.add_argument("--arrangement", default="both", choices=["taps", "array", "both"])
+    ap.add_argument("--site", type=float, default=SITE)
+    ap.add_argument("--row", type=float, default=ROW)
+    ap.add_argument("--tap", default=TAP)
+    ap.add_argument("--beside", default=HS_BESIDE)
     a = ap.parse_args()
+    site, row_h = a.site, a.row
 
     os.makedirs(a.out_dir, exist_ok=True)
     todo = ["taps", "array"] if a.arrangement == "both" else [a.arrangement]
@@ -94,12 +103,13 @@ def main():
         # the hs cells first: if our cell has the same name as an hs cell
         # (a test that places an hs cell) it comes from --gds all the same
         cell = load_cell(ly, a.gds, a.cell)
-        tap = load_cell(ly, a.hs_gds, TAP)
-        beside = [load_cell(ly, a.hs_gds, n) for n in HS_BESIDE] if what == "array" else []
+        tap = load_cell(ly, a.hs_gds, a.tap)
+        beside = [load_cell(ly, a.hs_gds, n) for n in a.beside.split(",") if n] \
+            if what == "array" else []
 
         def place(parent, c, x, y, mirror):
             """Place c with its boundary's lower left at (x, y) um;
-            mirror: flip about x, the boundary then spans y-ROW .. y."""
+            mirror: flip about x, the boundary then spans y-row .. y."""
             b, _ = boundary(ly, c)
             bx = b.left * ly.dbu
             by = b.bottom * ly.dbu
@@ -113,11 +123,11 @@ def main():
         for c in [cell, tap] + beside:
             b, src = boundary(ly, c)
             w, h = b.width() * ly.dbu, b.height() * ly.dbu
-            if not on_grid(w, SITE):
-                fail("cell %s is %.3f um wide (%s): not a multiple of the %.2f um site"
-                     % (c.name, w, src, SITE))
-            if abs(h - ROW) > 1e-6:
-                fail("cell %s is %.3f um high (%s): the row is %.2f um" % (c.name, h, src, ROW))
+            if not on_grid(w, site):
+                fail("cell %s is %.3f um wide (%s): not a multiple of the %.3f um site"
+                     % (c.name, w, src, site))
+            if abs(h - row_h) > 1e-6:
+                fail("cell %s is %.3f um high (%s): the row is %.3f um" % (c.name, h, src, row_h))
 
         top_name = "%s_%s" % (a.cell, what)
         top = ly.create_cell(top_name)
@@ -127,9 +137,9 @@ def main():
                 x += place(top, c, x, 0.0, False)
         else:
             for row in (0, 1):
-                # row 2 (index 1): mirrored about x, its VPWR rail at y=ROW
-                # lies on row 1's VPWR rail; its boundary spans ROW .. 2*ROW
-                y = 0.0 if row == 0 else 2 * ROW
+                # row 2 (index 1): mirrored about x, its VPWR rail at y=row_h
+                # lies on row 1's VPWR rail; its boundary spans row_h .. 2*row_h
+                y = 0.0 if row == 0 else 2 * row_h
                 x = 0.0
                 for c in [tap, cell, cell] + beside + [tap]:
                     x += place(top, c, x, y, row == 1)
