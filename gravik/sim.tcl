@@ -9,11 +9,53 @@ namespace eval ::gravik::sim {
 
     # Path of the combined SKY130 model library (loads faster than the
     # libs.tech/ngspice one).
-    proc model_lib {} {
+    proc full_model_lib {} {
         set f [file join [::gravik::util::pdk_root] [::gravik::util::pdk] \
             libs.tech combined sky130.lib.spice]
         if {![file exists $f]} { error "gravik: no SKY130 model library $f" }
         return $f
+    }
+
+    # The library the benches load: the kit's combined library cut down,
+    # at run time into build/models, to the sections tt and ss with their
+    # parameter files, the global models and the FET models (the cells use
+    # FETs only). It loads in about 0.4 s where the whole library takes 7 s
+    # (runs of 2026-12-17 on this machine); tests/cells/models.test checks
+    # that both give the same trip point.
+    proc model_lib {} {
+        set full [full_model_lib]
+        set dir [file dirname $full]
+        set out [file join [::gravik::build_dir models] sky130_fets.lib.spice]
+        set text ""
+        set inside 0
+        set seen {}
+        foreach line [split [::gravik::util::readfile $full] \n] {
+            set w [regexp -all -inline {\S+} $line]
+            if {[lindex $w 0] eq ".lib" && [llength $w] == 2 && [lindex $w 1] in {tt ss ff sf fs}} {
+                set inside 1; lappend seen [lindex $w 1]
+                append text "$line\n"; continue
+            }
+            if {!$inside} continue
+            switch -- [lindex $w 0] {
+                .endl { append text "$line\n"; set inside 0 }
+                .param { append text "$line\n" }
+                .include {
+                    set inc [string trim [lindex $w 1] {"'}]
+                    if {[regexp {parameters_|models_global|models_fet\.} $inc]} {
+                        set path [file join $dir $inc]
+                        if {![file exists $path]} { error "gravik: model file $path is missing" }
+                        append text ".include $path\n"
+                    }
+                }
+            }
+        }
+        foreach c {tt ss} {
+            if {$c ni $seen} { error "gravik: section $c not found in $full" }
+        }
+        if {![file exists $out] || [::gravik::util::readfile $out] ne $text} {
+            ::gravik::util::writefile $out $text
+        }
+        return $out
     }
 
     # The .lib line for a process corner (tt, ss, ff, sf, fs).

@@ -12,9 +12,9 @@
 # uses only box, paint, label, port and property, so that it also runs in
 # the lab checker's sandbox.  All coordinates are in um.
 #
-# Floorplan (x): a coupling field of 21 stacked met1+met2 fingers on the
-# left (victim V and aggressors A A B B C C Ct Ct Ct Ct, interleaved
-# V A V A V B ... Ct V), then the discharge nfet, the threshold inverter and
+# Floorplan (x): a coupling field of 31 stacked met1+met2 fingers on the
+# left (16 victim fingers V and 15 aggressor fingers, three for each of
+# A, B, C and six for Ct, interleaved V A V A V A V B ... Ct V), then the discharge nfet, the threshold inverter and
 # the output inverter.  Victim fingers hang from a bus at the bottom,
 # aggressor fingers from one bus per pin at the top.  The field's li1 is
 # free but for the aggressor pin pads; Dis and F pins sit in the device
@@ -36,8 +36,21 @@ proc cut {type x y} {
     r $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# ---------------------------------------------------------------- field
+# coupling field: finger i at x = xf + 0.28 i (V: victim; A B C Ct: aggressors)
+set xf 0.21
+proc fx {i} { global xf; return [expr {$xf + 0.28 * $i}] }
+set pattern {Ct V Ct V Ct V Ct V A V A V A V B V B V B V C V C V C V}
+set n [llength $pattern]
+set xe [expr {[fx [expr {$n - 1}]] + 0.14}]
+# bottom ends {met1 met2} of trimmed aggressor fingers, by finger index
+set trim_ends {10 1.555 1.555 16 1.94 1.94 22 1.555 1.555 4 1.83 1.83}
+# the device column starts at the first site edge 0.3 um past the field's
+# victim via; the cell is 2.88 um (6 sites) wider
+set x0 [expr {0.48 * ceil(($xe + 0.46 + 0.3) / 0.48 - 1e-9)}]
+set W [expr {$x0 + 2.88}]
+
 # ---------------------------------------------------------------- template
-set W 9.12            ;# 19 sites of 0.48 um
 set H 3.33
 property FIXED_BBOX [format "0 0 %d %d" [expr {round($W * 100)}] [expr {round($H * 100)}]]
 # implant and well edges as the kit's high-speed cells draw them
@@ -57,7 +70,6 @@ for {set x 0.24} {$x < $W} {set x [expr {$x + 0.48}]} {
 }
 
 # ---------------------------------------------------------------- devices
-set x0 6.24           ;# device column origin (a site edge)
 proc dx {v} { global x0; return [expr {$x0 + $v}] }
 
 # discharge nfet: nfet_01v8 W=0.42 L=0.15 (drain Vi, gate Dis, source VGND)
@@ -113,22 +125,32 @@ cut pc [dx 2.215] 1.485
 r locali [dx 1.585] 1.40 [dx 2.38] 1.57
 
 # ---------------------------------------------------------------- coupling
-# finger i: x = xf + 0.28 i, width 0.14; even i victim, odd i aggressor
-set xf 0.21
-set pattern {V A V A V B V B V C V C V Ct V Ct V Ct V Ct V}
-set n [llength $pattern]
-proc fx {i} { global xf; return [expr {$xf + 0.28 * $i}] }
-# extents: met1 buses at y 0.385-0.525 (victim) and 2.805-2.945 (aggressors);
-# met2 buses at y 0.07-0.21 (victim) and 3.12-3.26 (aggressors)
-set m1_vbus {0.385 0.525}
+# Fingers: finger i at x = xf + 0.28 i, 0.14 um wide, on met1 and met2.
+# Finger 0 is the Ct link: it joins Ct's top bus to a Ct shield that runs
+# under the victim bus at the bottom, so that the victim bus faces Ct, not
+# the VGND rail (the shield's coupling counts in Ct's weight).
+# met1: shield 0.385-0.525, victim bus 0.665-0.805, aggressor buses
+# 2.805-2.945; met2: the same, but aggressor buses at 3.12-3.26 over the
+# VPWR rail (met2 is free there).
+set m1_vbus {0.665 0.805}
 set m1_abus {2.805 2.945}
-set m2_vbus {0.07 0.21}
+set m2_vbus {0.665 0.805}
 set m2_abus {3.12 3.26}
-# aggressor pin pads: li1 track x, y 2.775 (mcon + via1 stacked)
-set pad [dict create A 0.72 B 1.68 C 3.12 Ct 4.56]
-# trimmed bottom ends of aggressor fingers (met1, met2), by finger index
-set trim [dict create]
-
+set shield {0.385 0.525}
+# trimmed bottom ends of aggressor fingers {met1 met2}, by finger index:
+# these set the weights A:B:C:Ct = 1:1:1:2 (see the handout)
+set trim [dict create 0 {0.385 0.385}]
+foreach {i b1 b2} $trim_ends { dict set trim $i [list $b1 $b2] }
+# aggressor pin pads: on the li1 track nearest the middle of the pin's
+# fingers, at y 2.775 (li1, mcon, met1, via1 and met2 stacked)
+set pad [dict create]
+foreach net {A B C Ct} {
+    set first [lsearch $pattern $net]
+    if {$net eq "Ct"} { set first 2 }
+    set last [lsearch -all $pattern $net]
+    set mid [expr {([fx $first] + [fx [lindex $last end]] + 0.14) / 2.0}]
+    dict set pad $net [expr {0.24 + 0.48 * round(($mid - 0.24) / 0.48)}]
+}
 # victim fingers stop 0.14 under the aggressor buses, or under a pad
 proc near_pad {x1 x2} {
     global pad
@@ -154,14 +176,16 @@ for {set i 0} {$i < $n} {incr i} {
         r metal2 $x1 $bot2 $x2 [lindex $m2_abus 1]
     }
 }
-# victim buses, joined by a via1 at the field's right end, and tied to Vi
-set xe [expr {[fx [expr {$n - 1}]] + 0.14}]
-r metal1 [fx 0] [lindex $m1_vbus 0] [dx 0.865] [lindex $m1_vbus 1]
-r metal2 [fx 0] [lindex $m2_vbus 0] $xe [lindex $m2_vbus 1]
-r metal1 [expr {$xe - 0.14}] 0.385 [expr {$xe + 0.35}] 0.645
-r metal2 [expr {$xe - 0.14}] 0.07 [expr {$xe + 0.26}] 0.675
-r m2contact [expr {$xe - 0.025}] 0.385 [expr {$xe + 0.235}] 0.645
-r metal1 [dx 0.575] 0.385 [dx 0.865] 0.645
+# Ct shield on met1 and met2, from the link to the field's end
+r metal1 [fx 0] [lindex $shield 0] $xe [lindex $shield 1]
+r metal2 [fx 0] [lindex $shield 0] $xe [lindex $shield 1]
+# victim buses, joined by a via1 just right of the field, and tied to Vi
+r metal1 [fx 1] [lindex $m1_vbus 0] [dx 0.865] [lindex $m1_vbus 1]
+r metal2 [fx 1] [lindex $m2_vbus 0] [expr {$xe + 0.46}] [lindex $m2_vbus 1]
+r metal1 [expr {$xe + 0.14}] [lindex $m1_vbus 0] [expr {$xe + 0.46}] 0.925
+r metal2 [expr {$xe + 0.14}] [lindex $m2_vbus 0] [expr {$xe + 0.46}] 0.925
+r m2contact [expr {$xe + 0.17}] 0.665 [expr {$xe + 0.43}] 0.925
+r metal1 [dx 0.575] 0.385 [dx 0.865] [lindex $m1_vbus 1]
 cut viali [dx 0.72] 0.525
 # aggressor buses and pads: one pad per pin with li1, mcon, met1, via1 and
 # met2 stacked at (xc, 2.80); the pad reaches the nearest finger of its net
