@@ -173,7 +173,8 @@ proc ::gravik::block::flow {{variant auto} {force 0}} {
     set odb [file join $res 6_final.odb]
     if {!$force && [file exists $keyfile] && [file exists $gds] && [file exists $odb]
             && [::gravik::util::readfile $keyfile] eq $key} {
-        return [dict create dir $dir results $res gds $gds odb $odb reused 1 seconds 0 variant $variant]
+        set secs [::gravik::util::readfile [file join $dir flow.seconds]]
+        return [dict create dir $dir results $res gds $gds odb $odb reused 1 seconds $secs variant $variant]
     }
     # a fresh run folder each time
     file delete -force $dir
