@@ -33,7 +33,10 @@ namespace eval ::gravik::xor {
         set gds [::gravik::drc::need_gds $gds]
         if {![llength $libs]} { set libs [libraries] }
         file mkdir $rundir
-        set args [list --gds $gds --cell $cell]
+        # our boundary must be one row high and whole sites wide, else the
+        # size filter would find no candidate and 'unique' would mean nothing
+        set args [list --gds $gds --cell $cell \
+            --row [::gravik::cfg template row_height] --site [::gravik::cfg template site_width]]
         set unchecked {}
         set used [dict create]
         dict for {lib paths} $libs {

@@ -2,6 +2,7 @@
 """Is a cell's layout the same as a kit standard cell? Run with $PYTHON_EXE.
 
   xor.py --gds CELL.gds --cell NAME --lib NAME=PATH [--lib NAME=PATH ...]
+         [--row UM --site UM]
 
 For each library GDS and each of its cells: the cell's boundary (prBoundary
 235/4, else areaid.sc 81/4, else its bounding box) must have the size of our
@@ -17,8 +18,10 @@ Prints:
   lib <name> cells <N> same_size <M> xor_runs <K> seconds <s>
   identical <lib> <cell> <orientation>
   done
-Exits 1 on a missing or unreadable file, a missing cell, or a cell of ours
-with no shape on any of the five layers.
+Exits 1 on a missing or unreadable file, a missing cell, a cell of ours
+with no shape on any of the five layers, or (with --row and --site) a
+boundary of ours that is not one row high and a whole number of sites wide:
+the size filter would compare nothing then.
 """
 import argparse
 import os
@@ -99,6 +102,8 @@ def main():
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--lib", action="append", default=[], help="NAME=PATH")
+    ap.add_argument("--row", type=float)
+    ap.add_argument("--site", type=float)
     a = ap.parse_args()
     if not a.lib:
         fail("no library given")
@@ -114,6 +119,12 @@ def main():
     ours = regions(ly, cell, ids, db.Trans.R0)
     if all(r.is_empty() for r in ours):
         fail("cell %s has no shape on %s" % (a.cell, " ".join("%d/%d" % k for k in LAYERS)))
+    w, h = ob.width() * DBU, ob.height() * DBU
+    if a.row is not None and abs(h - a.row) > 1e-6:
+        fail("cell %s boundary (%s) is %.3f um high, the row is %.3f um" % (a.cell, osrc, h, a.row))
+    if a.site is not None and abs(w / a.site - round(w / a.site)) > 1e-6:
+        fail("cell %s boundary (%s) is %.3f um wide, not a multiple of the %.3f um site"
+             % (a.cell, osrc, w, a.site))
     print("ours %.3f %.3f %s %s" % (ob.width() * DBU, ob.height() * DBU, osrc,
                                    " ".join(str(r.count()) for r in ours)))
     sys.stdout.flush()

@@ -72,6 +72,10 @@ test xor-err-nolayers "a cell with no shape on the five layers is an error" -bod
     set g [drct::py met1_gap.py [file join $ed pinonly.gds] pinonly 0.2 16]
     ::gravik::xor::unique $g pinonly [file join $ed r4]
 } -returnCodes error -match glob -result {*has no shape on*}
+test xor-err-boundary "a cell whose boundary is not one row high is an error" -body {
+    set g [drct::py met1_gap.py [file join $ed norow.gds] norow 0.2]
+    ::gravik::xor::unique $g norow [file join $ed r6]
+} -returnCodes error -match glob -result {*high, the row is*}
 test xor-err-badlib "an unreadable library GDS is an error" -body {
     ::gravik::xor::unique [file join $d inv_R0.gds] inv_copy [file join $ed r5] \
         [dict create hs [list [drct::garbage $ed]]]
