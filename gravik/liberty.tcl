@@ -62,7 +62,8 @@ namespace eval ::gravik::liberty {
     }
     # state of the Dis -> F fall arc (inputs high); see the header comment
     variable fall_state {A B C Ct}
-    variable fall_state_when "A&B&C&Ct"
+    # table point of the Verilog model's specify delays (ns, pF)
+    variable verilog_point {0.1 0.005}
 }
 
 # ---------------------------------------------------------------- helpers
@@ -80,6 +81,30 @@ proc ::gravik::liberty::corners {} {
 # Extracted netlist of the cell for an RC style (made by the extract step).
 proc ::gravik::liberty::netlist_path {rc {cell gravik__and3or3_1}} {
     return [file join $::gravik::root build extract $cell $rc $cell.spice]
+}
+# Build the cell from its Magic script and extract it at the RC styles of
+# the Liberty corners into $dir (build/liberty/<tag>/netlists): the cell's
+# current layout, not whatever an earlier run left in build/extract.
+# Returns a dict corner -> netlist path.
+proc ::gravik::liberty::fresh_netlists {dir {script {}} {cell gravik__and3or3_1}} {
+    if {$script eq ""} { set script [file join $::gravik::root labs and3or3 reference.tcl] }
+    set cdir [file join $dir cell]
+    ::gravik::template::build $script $cell $cdir
+    set gds [file join $cdir $cell.gds]
+    set byrc [dict create]
+    set out [dict create]
+    foreach cn [corners] {
+        set rc [dict get [corner $cn] rc]
+        if {![dict exists $byrc $rc]} {
+            dict set byrc $rc [::gravik::extract::rc_netlist $gds $cell $rc $dir]
+        }
+        dict set out $cn [dict get $byrc $rc]
+    }
+    return $out
+}
+# Cell area in um2: the SIZE of the cell's LEF (views/lef), the only source.
+proc ::gravik::liberty::cell_area {{cell gravik__and3or3_1}} {
+    return [lef_area [lef_path $cell] $cell]
 }
 proc ::gravik::liberty::lib_path {corner {cell gravik__and3or3_1}} {
     return [file join $::gravik::root views lib ${cell}__$corner.lib]
@@ -243,7 +268,7 @@ proc ::gravik::liberty::deck {corner_name netlist} {
         [::gravik::sim::model_line [dict get $c process]] \
         ".include [file normalize $netlist]" \
         ".temp [dict get $c temp]" \
-        ".option tnom=27" \
+        ".option tnom=27 method=gear" \
         [join $body \n] \
         ".tran 1p [fmt ${t_stop}e-9] 0 [fmt ${max_step_ps}e-12]" \
         [join $meas \n] \
@@ -296,8 +321,8 @@ proc ::gravik::liberty::reduce {corner_name jobs res} {
         set rel [dict get $j rel]
         set s [dict get $j slew]; set l [dict get $j load]
         if {$type eq "rise"} {
-            if {$f0 > 0.1*$vdd || $f1 < 0.9*$vdd || $f2 < 0.9*$vdd} {
-                error "gravik: arc $rel->F when [dict get $j when] slew $s load $l: F not low before / high after (F=$f0 $f1 $f2 V)"
+            if {$f0 > 0.1*$vdd || $f1 < 0.9*$vdd || $f2 > 0.1*$vdd} {
+                error "gravik: arc $rel->F when [dict get $j when] slew $s load $l: F not low before / high after / low after the reset (F=$f0 $f1 $f2 V)"
             }
             set t0 $t_rel; set t1 $t_win_end
         } else {
@@ -311,8 +336,8 @@ proc ::gravik::liberty::reduce {corner_name jobs res} {
         if {$d <= 0 || $tr <= 0} { error "gravik: arc $rel->F non-positive delay/slew ($d, $tr ns)" }
         # energies in pJ: supply delivers -i(Vdd)
         set e [expr {-$vdd * [dict get $res m${k}_q] * 1e12}]
-        set pb [expr {-$vdd * [dict get $res m${k}_ib}]]
-        set pa [expr {-$vdd * [dict get $res m${k}_ia}]]
+        set pb [expr {-$vdd * [dict get $res m${k}_ib]}]
+        set pa [expr {-$vdd * [dict get $res m${k}_ia]}]
         set tm [dict get $j tmid]
         set e [expr {$e - ($pb * ($tm - $t0) + $pa * ($t1 - $tm)) * 1e3}]
         if {$type eq "rise"} { set e [expr {$e - $l * $vdd * $vdd}] }
@@ -534,7 +559,7 @@ proc ::gravik::liberty::write_lib {data area {source {}}} {
 # Characterize one corner from $netlist and write the Liberty file $out.
 # area: um2; default from the cell's LEF SIZE.
 proc ::gravik::liberty::generate {corner_name netlist out {area {}} {dir {}}} {
-    if {$area eq ""} { set area [lef_area [lef_path]] }
+    if {$area eq ""} { set area [cell_area] }
     if {$dir eq ""} { set dir [::gravik::build_dir liberty run $corner_name] }
     set data [characterize $corner_name $netlist $dir]
     ::gravik::util::writefile $out [write_lib $data $area $netlist]
@@ -544,7 +569,7 @@ proc ::gravik::liberty::generate {corner_name netlist out {area {}} {dir {}}} {
 # Both corners, two ngspice runs at once. $netlists: dict corner -> netlist;
 # $outs: dict corner -> output path.
 proc ::gravik::liberty::generate_all {netlists outs {area {}} {tag run}} {
-    if {$area eq ""} { set area [lef_area [lef_path]] }
+    if {$area eq ""} { set area [cell_area] }
     set decks {}; set jl {}; set cl {}
     foreach cn [dict keys $outs] {
         lassign [deck $cn [dict get $netlists $cn]] d jobs
@@ -678,6 +703,11 @@ proc ::gravik::liberty::flatten {tree {prefix {}}} {
             complex {
                 lassign $node - name args
                 set key "$prefix/$name"
+                # repeatable complex attributes are named by their first argument
+                if {$name in {voltage_map define}} {
+                    set key "$prefix/$name\([lindex $args 0]\)"
+                    set args [lrange $args 1 end]
+                }
                 if {[dict exists $out $key]} { error "gravik: Liberty: $key given twice" }
                 dict set out $key [join $args ,]
             }
@@ -773,17 +803,16 @@ proc ::gravik::liberty::check_regen {committed fresh} {
 # Table value of a flattened Liberty at one point. $group is the key part
 # after pin(F)/, e.g. {timing[A|Ct&!B&!C|combinational_rise]}.
 proc ::gravik::liberty::lookup {flat cell group table s l} {
-    set pre ""
-    foreach k [dict keys $flat "*/cell($cell)/pin(F)/$group/$table*"] {
-        set pre $k; break
-    }
-    if {$pre eq ""} { error "gravik: Liberty has no $group/$table" }
-    set base [string range $pre 0 [string last / $pre]]
-    foreach k [dict keys $flat "$base*"] {
+    set want "/cell($cell)/pin(F)/$group/$table\("
+    set found 0
+    foreach k [dict keys $flat] {
+        if {[string first $want $k] < 0} continue
+        set found 1
         if {[regexp {/\[([^,]+),([^\]]+)\]$} $k -> a b] && abs($a - $s) < 1e-9 && abs($b - $l) < 1e-9} {
             return [dict get $flat $k]
         }
     }
+    if {!$found} { error "gravik: Liberty has no $group/$table" }
     error "gravik: Liberty $group/$table has no point ($s, $l)"
 }
 
