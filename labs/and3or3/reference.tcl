@@ -52,9 +52,9 @@ set W [expr {$x0 + 2.88}]
 
 # ---------------------------------------------------------------- template
 set H 3.33
-property FIXED_BBOX [format "0 0 %d %d" [expr {round($W * 100)}] [expr {round($H * 100)}]]
+# (Magic reads these properties in the units set by 'units', here um)
+property FIXED_BBOX [format "0 0 %.3f %.3f" $W $H]
 # implant and well edges as the kit's high-speed cells draw them
-# (Magic reads mask hints in the units set by 'units', here um)
 property MASKHINTS_NSDM [format "%.3f %.3f %.3f %.3f" -0.19 -0.19 [expr {$W + 0.19}] 1.66]
 property MASKHINTS_PSDM [format "%.3f %.3f %.3f %.3f" -0.19 1.66 [expr {$W + 0.19}] 3.52]
 r nwell -0.19 1.66 [expr {$W + 0.19}] 3.52

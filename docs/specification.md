@@ -1,0 +1,138 @@
+# Gravik specification
+
+The project's limits. Every value that the code uses is a row below whose
+first column names it as `section.key` of `gravik/config.tcl`;
+`tests/format/spec.test` reads these rows and fails on any value that differs
+from the code's, and on any row or configuration value that has no partner.
+An issue or a person does not set a limit: this file does.
+
+## Template
+
+The cells abut the kit's high-speed cells (sky130_fd_sc_hs, as the OpenROAD
+platform files under `$FLOW_HOME/platforms/sky130hs` give them).
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `template.row_height` | 3.33 | um | row height, the hs LEF's site `unit` |
+| `template.site` | unit | - | placement site |
+| `template.site_width` | 0.48 | um | site width; every cell's width is a multiple |
+| `template.met1_pitch` | 0.37 | um | met1 track pitch |
+| `template.li1_track_x_offset` | 0.24 | um | first vertical li1 pin track |
+| `template.li1_track_x_pitch` | 0.48 | um | vertical li1 pin track pitch |
+| `template.li1_track_y_offset` | 0.185 | um | first horizontal li1 pin track |
+| `template.li1_track_y_pitch` | 0.37 | um | horizontal li1 pin track pitch |
+| `template.vgnd_met1` | -0.245 0.245 | um | VGND met1 rail, y from-to |
+| `template.vpwr_met1` | 3.085 3.575 | um | VPWR met1 rail, y from-to |
+| `template.vgnd_li1` | -0.085 0.085 | um | VGND li1 rail |
+| `template.vpwr_li1` | 3.245 3.415 | um | VPWR li1 rail |
+| `template.nwell_y` | 1.66 3.52 | um | nwell, y from-to |
+| `template.nwell_x_overhang` | 0.19 | um | nwell past each side of the cell |
+| `template.nsdm_y` | -0.19 1.66 | um | n+ implant, y from-to, full cell width plus 0.19 um |
+| `template.psdm_y` | 1.66 3.52 | um | p+ implant, y from-to, likewise |
+| `template.tap_cell` | sky130_fd_sc_hs__tapvpwrvgnd_1 | - | well tap used in rows and tests |
+| `template.fill_cells` | sky130_fd_sc_hs__fill_1 sky130_fd_sc_hs__fill_2 sky130_fd_sc_hs__fill_4 sky130_fd_sc_hs__fill_8 | - | fill cells |
+| `template.tie_cell` | sky130_fd_sc_hs__conb_1 | - | tie cell |
+
+A pin's access point is a point of the li1 track grid above where the pin's
+li1 covers a 0.17 um square centred on the point and no other net's met1 or
+met2 comes within 0.17/2 + 0.06 + 0.14 = 0.285 um of it (an mcon, its met1
+enclosure and the met1 spacing).
+
+## Devices
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `devices` | nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_hvt | - | the only devices a cell may use (sky130_fd_pr__ prefix) |
+
+## Pin order
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `ports.gravik__and3or3_1` | A B C Ct Dis VGND VNB VPB VPWR F | - | .subckt port order: inputs, the kit's power pins, output |
+
+## Corners and RC styles
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `margin.vdd` | 1.80 | V | supply for the margin |
+| `margin.processes` | tt ss | - | process corners of the margin |
+| `margin.temperatures` | -40 27 125 | C | temperatures of the margin |
+| `margin.rc_styles` | nom hrhc lrlc | - | RC styles of the margin: all three at every corner |
+| `rc_styles.nom` | ngspice() | - | Magic extraction style, nominal |
+| `rc_styles.hrhc` | ngspice(hrhc) | - | high-C |
+| `rc_styles.lrlc` | ngspice(lrlc) | - | low-C |
+| `liberty.corners.tt_027C_1v80` | process tt temp 27 vdd 1.80 rc nom | - | Liberty and function corner, paired with the nominal RC style |
+| `liberty.corners.ss_125C_1v60` | process ss temp 125 vdd 1.60 rc hrhc | - | Liberty and function corner, paired with the high-C style |
+| `block.corners` | tt_027C_1v80 nom ss_125C_1v60 hrhc | - | corner and RC-style pairs of the block's timing |
+
+## Victim margin
+
+For a gate with margin function CT_M(k Cc) (the AND3-OR3 gate: k = 3) and
+aggressor weights w_p:
+
+- V(S) = (sum of Cc_p over the pins p of S) / (Cint + CL) * VDD;
+- V(k) is the least V(S) over the sets S of weight k (they must turn the gate
+  on), V(k-1) the greatest over the sets of weight k-1 (they must not);
+- margin = min(V(k) - Vtrip, Vtrip - V(k-1)).
+
+Cc_p is read per aggressor pin from Magic's extraction with parasitics (the
+sum of the capacitors between the pin and Vi). Cint is the total effective
+capacitance on Vi: the charge into Vi while a source drives it from 0 to
+Vtrip, with every aggressor and Dis at 0 V, divided by Vtrip, simulated on
+the extracted netlist. Vtrip is the DC input of the extracted threshold
+inverter at which FI crosses VDD/2, at the same corner. CL is the victim's
+extra load: 0 at fanout 1, and (fanout - 1) times the threshold inverter's
+input capacitance (its gate charge from 0 to Vtrip with its load stage,
+divided by Vtrip) at fanout 4.
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `margin.limit_mv` | 100.0 | mV | least margin at the judged fanout over every process, temperature and RC style |
+| `margin.fanouts` | 1 4 | - | fanouts in the margin table |
+| `margin.judged_fanout` | 1 | - | the fanout the limit applies to; fanout 4 is reported as the victim's sensitivity to load |
+| `margin.formula_vs_transient_mv` | 60.0 | mV | the formula's V(k) and V(k-1) agree with the transient's peak victim levels within this |
+| `margin.settled_beyond_trip_mv` | 50.0 | mV | the settled victim level after the threshold inverter switches stays at least this beyond the trip |
+
+The transient tolerance covers what the formula leaves out: the charge that
+Dis injects into Vi as it falls (tens of mV below ground) and the device
+capacitance's dependence on voltage.
+
+## Coupling weights
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `weights.gravik__and3or3_1` | A 1 B 1 C 1 Ct 2 k 3 | - | aggressor weights and the margin function's order |
+| `weights.tolerance_pct` | 5.0 | % | each pin's Cc within this of weight x unit, the unit being the mean of Cc_p / w_p |
+
+## Liberty
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `liberty.slew_lower_pct` | 20.0 | % | lower slew threshold, rise and fall |
+| `liberty.slew_upper_pct` | 80.0 | % | upper slew threshold |
+| `liberty.delay_pct` | 50.0 | % | delay threshold, input and output |
+| `liberty.index_1_ns` | 0.02 0.1 0.4 | ns | input transition index |
+| `liberty.index_2_pf` | 0.001 0.005 0.02 | pF | output load index |
+| `liberty.regen_rel_pct` | 1.0 | % | regeneration: a committed figure within this or |
+| `liberty.regen_abs_ps` | 0.5 | ps | this (whichever is larger) of the regenerated one |
+| `liberty.resim_rel_pct` | 5.0 | % | re-simulation by a separately written bench: within this or |
+| `liberty.resim_abs_ps` | 2.0 | ps | this, whichever is larger |
+
+## LVS
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `lvs.w_tolerance_pct` | 1.0 | % | device W tolerance (the kit's netgen setup: tolerance w 0.01) |
+| `lvs.l_tolerance_pct` | 1.0 | % | device L tolerance (l 0.01) |
+
+## Block
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `block.clock_period_ns` | 10.0 | ns | virtual clock period of the block's SDC |
+| `block.input_delay_ns` | 1.0 | ns | input delay on every input |
+| `block.output_delay_ns` | 1.0 | ns | output delay on every output |
+| `block.derate_early` | 0.95 | - | set_timing_derate -early |
+| `block.derate_late` | 1.05 | - | set_timing_derate -late |
+| `block.max_transition_ns` | 1.5 | ns | set_max_transition on the design |
+| `block.max_capacitance_pf` | 0.1 | pF | set_max_capacitance on the design |
