@@ -3,9 +3,10 @@ namespace eval ::drct {
     variable cases [file dirname [file normalize [info script]]]
     variable cell gravik__and3or3_1
 
-    # A fresh run folder under build/drc/tests/.
+    # A fresh run folder build/drc/tests/<process id>/<name>: two test runs
+    # at once (other workers share the tree) never write the same folder.
     proc rundir {name} {
-        set d [::gravik::build_dir drc tests $name]
+        set d [::gravik::build_dir drc tests [pid] $name]
         file delete -force $d
         file mkdir $d
         return $d
@@ -20,7 +21,7 @@ namespace eval ::drct {
     # Record how long a tool call took (the procedures return 'seconds').
     proc note {tool case result} {
         set s [dict get $result seconds]
-        set f [file join [::gravik::build_dir drc] times.txt]
+        set f [file join [::gravik::build_dir drc tests [pid]] times.txt]
         set fh [open $f a]; puts $fh [format "%-8s %-40s %7.2f s" $tool $case $s]; close $fh
         puts [format "time: %-8s %-40s %7.2f s" $tool $case $s]
         return $result
