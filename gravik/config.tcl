@@ -80,6 +80,11 @@ set ::gravik::cfg [dict create \
         resim_rel_pct 5.0 \
         resim_abs_ps 2.0 \
     ] \
+    function [dict create \
+        low_pct 30.0 \
+        high_pct 70.0 \
+        load_ff 5.0 \
+    ] \
     lvs [dict create \
         w_tolerance_pct 1.0 \
         l_tolerance_pct 1.0 \

@@ -47,10 +47,10 @@ namespace eval ::gravik::function {
     variable cell gravik__and3or3_1
     # Decision thresholds on F as fractions of VDD (from the task brief of
     # this gate; not yet in gravik/config.tcl).
-    variable low_frac 0.3
-    variable high_frac 0.7
+    variable low_frac [expr {[::gravik::cfg function low_pct] / 100.0}]
+    variable high_frac [expr {[::gravik::cfg function high_pct] / 100.0}]
     # Stimulus choices (ns, fF), not limits.
-    variable load_ff 5.0
+    variable load_ff [::gravik::cfg function load_ff]
     variable edge_ns 0.1
     variable period_ns 5.0
     variable t_dis_fall 0.2

@@ -17,3 +17,29 @@ proc ::gravik_test_done {} {
     set fh [open [file join $d [file rootname [file tail [info script]]].counts] w]
     puts $fh "$t $p $s $f"; close $fh
 }
+
+# The reference cell of the AND3-OR3 lab, built and extracted once per test
+# file into build/tests/<file>/ref.
+proc ::ref_build {} {
+    if {![info exists ::REF]} {
+        set d [file join $::repo build tests [file rootname [file tail [info script]]] ref]
+        set ::REF [::gravik::signoff::build [file join $::repo labs and3or3 reference.tcl] gravik__and3or3_1 $d]
+    }
+    return $::REF
+}
+# The reference with a fault patch applied to a copy, built and extracted.
+proc ::fault_build {name} {
+    set d [file join $::repo build tests faults $name]
+    ::gravik::signoff::patched_copy [file join $::repo tests cases faults $name.patch] [file join $d src]
+    set script [file join $d src labs and3or3 reference.tcl]
+    if {![file exists $script]} { set script [file join $::repo labs and3or3 reference.tcl] }
+    set b [::gravik::signoff::build $script gravik__and3or3_1 [file join $d run]]
+    dict set b src [file join $d src]
+    return $b
+}
+proc ::schematic {{b ""}} {
+    if {$b ne "" && [dict exists $b src] && [file exists [file join [dict get $b src] labs and3or3 gravik__and3or3_1.spice]]} {
+        return [file join [dict get $b src] labs and3or3 gravik__and3or3_1.spice]
+    }
+    return [file join $::repo labs and3or3 gravik__and3or3_1.spice]
+}

@@ -1,0 +1,134 @@
+# Sign-off of one cell from its Magic Tcl script: the gates that apply to
+# a cell, each returning {pass 0|1 detail TEXT ...}. Used by the tests, the
+# fault table and the lab checker. A gate that cannot run raises an error;
+# callers that must go on (the checker) turn that into a failed gate with
+# the reason, never into a pass.
+namespace eval ::gravik::signoff {
+    namespace export *
+
+    # Build and extract: returns a dict gds, lvs_netlist, netlists {rc path}.
+    proc build {script cell rundir} {
+        set rundir [file normalize $rundir]
+        set d [::gravik::template::build $script $cell [file join $rundir cell]]
+        set gds [file join $d $cell.gds]
+        set ed [file join $rundir extract]
+        set lvs [::gravik::extract::lvs_netlist $gds $cell $ed]
+        set nls [dict create]
+        foreach rc [::gravik::cfg margin rc_styles] {
+            dict set nls $rc [::gravik::extract::rc_netlist $gds $cell $rc $ed]
+        }
+        return [dict create gds $gds lvs_netlist $lvs netlists $nls dir $rundir]
+    }
+
+    # Coupling weights at every RC style: each pin's Cc within the
+    # specification's tolerance of weight x unit, unit = mean of Cc_p / w_p.
+    proc weights {cell netlists} {
+        set wts [dict remove [::gravik::cfg weights $cell] k]
+        set tol [::gravik::cfg weights tolerance_pct]
+        set pass 1
+        set detail ""
+        foreach rc [::gravik::cfg margin rc_styles] {
+            if {![dict exists $netlists $rc]} { error "gravik: no $rc netlist for the weight gate" }
+            set cc [::gravik::margin::couplings [dict get $netlists $rc] [dict keys $wts]]
+            set check [check_weights $cc $wts $tol]
+            if {![dict get $check pass]} { set pass 0 }
+            append detail "$rc: [dict get $check detail]\n"
+        }
+        return [dict create pass $pass detail $detail]
+    }
+
+    # Pure check of one set of couplings. cc: pin -> F; wts: pin -> weight.
+    proc check_weights {cc wts tol} {
+        set s 0.0
+        dict for {p w} $wts {
+            if {![dict exists $cc $p]} { error "gravik: no coupling for pin $p" }
+            set s [expr {$s + [dict get $cc $p] / double($w)}]
+        }
+        set unit [expr {$s / [dict size $wts]}]
+        if {$unit <= 0} { error "gravik: coupling unit $unit is not positive" }
+        set pass 1
+        set parts [list [format "unit %.3f fF" [expr {$unit * 1e15}]]]
+        dict for {p w} $wts {
+            set dev [expr {([dict get $cc $p] / ($w * $unit) - 1.0) * 100.0}]
+            set ok [expr {abs($dev) <= $tol}]
+            if {!$ok} { set pass 0 }
+            lappend parts [format "%s %.3f fF (%+.2f %%)%s" $p [expr {[dict get $cc $p] * 1e15}] $dev \
+                [expr {$ok ? "" : " OUT"}]]
+        }
+        return [dict create pass $pass detail [join $parts ", "] unit $unit]
+    }
+
+    proc lvs {b cell schematic rundir} {
+        set r [::gravik::lvs::run [dict get $b lvs_netlist] $schematic $cell [file join $rundir lvs]]
+        return [dict create pass [dict get $r pass] detail [join [dict get $r reasons] "; "] report [dict get $r report]]
+    }
+
+    proc margin {b cell rundir} {
+        set rows [::gravik::margin::table $cell [dict get $b netlists] [file join $rundir margin]]
+        lassign [::gravik::margin::verdict $rows] ok worst fails
+        set detail [format "least margin %.1f mV (%s %s %s C, %s) at fanout %d; %d of %d rows below the limit" \
+            [expr {[dict get $worst margin] * 1000}] [dict get $worst rc] [dict get $worst process] \
+            [dict get $worst temp] [dict get $worst term] [dict get $worst fanout] [llength $fails] \
+            [llength [lsearch -all -exact [lmap r $rows {dict get $r fanout}] [::gravik::cfg margin judged_fanout]]]]
+        return [dict create pass $ok detail $detail rows $rows]
+    }
+
+    proc drc_magic {b cell rundir} {
+        set arr [::gravik::drc::arrays [dict get $b gds] $cell [file join $rundir arrays]]
+        set pass 1; set detail {}
+        foreach what {taps array} {
+            set r [::gravik::drc::magic_full [dict get $arr $what gds] [dict get $arr $what top] \
+                       [file join $rundir drc_magic_$what]]
+            if {[dict get $r count] != 0} { set pass 0 }
+            lappend detail "$what: [dict get $r count] [dict get $r why]"
+        }
+        return [dict create pass $pass detail [join $detail "; "]]
+    }
+
+    proc drc_klayout {b cell rundir} {
+        set arr [::gravik::drc::arrays [dict get $b gds] $cell [file join $rundir arrays]]
+        set pass 1; set detail {}
+        foreach what {taps array} {
+            set r [::gravik::drc::klayout [dict get $arr $what gds] [dict get $arr $what top] \
+                       [file join $rundir drc_klayout_$what]]
+            if {[dict get $r count] != 0} { set pass 0 }
+            lappend detail "$what: [dict get $r count] [dict get $r rules]"
+        }
+        return [dict create pass $pass detail [join $detail "; "]]
+    }
+
+    proc xor {b cell rundir} {
+        set r [::gravik::xor::unique [dict get $b gds] $cell [file join $rundir xor]]
+        return [dict create pass [expr {[dict get $r verdict] eq "unique"}] \
+                    detail "[dict get $r verdict]: identical {[dict get $r identical]} unchecked {[dict get $r unchecked]}"]
+    }
+
+    # Apply a deliberate-test-bug patch to copies of the files it names,
+    # in $dir (patch -p1). Returns $dir. A patch that does not apply is an
+    # error.
+    proc patched_copy {patch dir} {
+        if {![file exists $patch]} { error "gravik: no patch $patch" }
+        set text [::gravik::util::readfile $patch]
+        if {![string match -nocase "*deliberate test bug*" [join [lrange [split $text \n] 0 2] \n]]} {
+            error "gravik: $patch does not say in its first lines that it is a deliberate test bug"
+        }
+        file delete -force $dir
+        file mkdir $dir
+        foreach {- f} [regexp -all -inline -line {^\+\+\+ b/(\S+)} $text] {
+            set src [file join $::gravik::root $f]
+            if {![file exists $src]} { error "gravik: $patch names $f, which is not in the repository" }
+            file mkdir [file dirname [file join $dir $f]]
+            file copy -force $src [file join $dir $f]
+        }
+        if {[catch {exec patch -p1 -d $dir -i [file normalize $patch] --no-backup-if-mismatch} msg]} {
+            error "gravik: $patch does not apply: $msg"
+        }
+        return $dir
+    }
+
+    # Append a line to a report under build/reports (printed by .ci/run).
+    proc record {kind line} {
+        set f [file join [::gravik::build_dir reports] $kind.txt]
+        set fh [open $f a]; puts $fh $line; close $fh
+    }
+}

@@ -118,6 +118,17 @@ capacitance's dependence on voltage.
 | `liberty.resim_rel_pct` | 5.0 | % | re-simulation by a separately written bench: within this or |
 | `liberty.resim_abs_ps` | 2.0 | ps | this, whichever is larger |
 
+## Function
+
+The function gate samples F in every evaluation of the 16 (Ct, A, B, C)
+cases and with Dis high, on the extracted netlist at both Liberty corners.
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `function.low_pct` | 30.0 | % of VDD | F below this reads 0 |
+| `function.high_pct` | 70.0 | % of VDD | F above this reads 1; between the two it is undecided, a failure |
+| `function.load_ff` | 5.0 | fF | load on F in the function bench |
+
 ## LVS
 
 | key | value | unit | meaning |
