@@ -831,7 +831,7 @@ proc ::gravik::liberty::power_group {rel when} {
 # Run a hand-written bench: placeholders @MODELS@ (.lib line), @NETLIST@,
 # @TEMP@, @VDD@, @VD@ (delay threshold), @VL@ @VH@ (slew thresholds) are
 # filled from the corner and config. Returns the measures.
-proc ::gravik::liberty::resim {bench corner_name netlist dir} {
+proc ::gravik::liberty::resim {bench corner_name netlist dir {extra {}}} {
     if {![file exists $bench]} { error "gravik: no bench $bench" }
     if {![file exists $netlist]} { error "gravik: no netlist $netlist" }
     set c [corner $corner_name]
@@ -840,9 +840,17 @@ proc ::gravik::liberty::resim {bench corner_name netlist dir} {
         @NETLIST@ [file normalize $netlist] @TEMP@ [dict get $c temp] @VDD@ [fmt $vdd] \
         @VD@ [fmt [expr {$vdd * [::gravik::cfg liberty delay_pct] / 100.0}]] \
         @VL@ [fmt [expr {$vdd * [::gravik::cfg liberty slew_lower_pct] / 100.0}]] \
-        @VH@ [fmt [expr {$vdd * [::gravik::cfg liberty slew_upper_pct] / 100.0}]]]
+        @VH@ [fmt [expr {$vdd * [::gravik::cfg liberty slew_upper_pct] / 100.0}]] \
+        @SPAN@ [fmt [expr {([::gravik::cfg liberty slew_upper_pct] - [::gravik::cfg liberty slew_lower_pct]) / 100.0}]]]
+    # bench-specific placeholders: dict NAME -> value (without the @)
+    dict for {k v} $extra { lappend map @$k@ $v }
+    # the bench instantiates the cell by the documented port order
+    set ports [::gravik::sim::subckt_ports $netlist gravik__and3or3_1]
+    if {$ports ne {A B C Ct Dis VGND VNB VPB VPWR F}} {
+        error "gravik: $netlist: port order '$ports' is not the one the benches are written for"
+    }
     set deck [string map $map [::gravik::util::readfile $bench]]
-    if {[regexp {@[A-Z]+@} $deck m]} { error "gravik: bench $bench: unknown placeholder $m" }
+    if {[regexp {@[A-Z0-9_]+@} $deck m]} { error "gravik: bench $bench: unknown placeholder $m" }
     return [::gravik::sim::run $dir [file rootname [file tail $bench]]_$corner_name $deck]
 }
 
