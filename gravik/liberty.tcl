@@ -817,11 +817,11 @@ proc ::gravik::liberty::lookup {flat cell group table s l} {
 }
 
 # Key of the timing group of an arc.
-proc ::gravik::liberty::timing_group {rel when} {
+proc ::gravik::liberty::timing_group {rel {when {}}} {
     if {$rel eq "Dis"} { return "timing\[Dis|combinational_fall\]" }
     return "timing\[$rel|$when|combinational_rise\]"
 }
-proc ::gravik::liberty::power_group {rel when} {
+proc ::gravik::liberty::power_group {rel {when {}}} {
     if {$rel eq "Dis"} { return "internal_power\[Dis\]" }
     return "internal_power\[$rel|$when\]"
 }
@@ -864,7 +864,8 @@ proc ::gravik::liberty::resim_ok {lib sim {is_time 1}} {
 # ---------------------------------------------------------------- STA
 
 # Time a path A -> F through one instance of the cell with OpenSTA.
-# Returns a dict: arrival (ns), cell_delay (ns), text (report).
+# Returns a dict: arrival (ns), cell_delay (ns), edge (rise/fall of F),
+# text (report).
 proc ::gravik::liberty::sta_check {libfile dir {from A} {slew 0.1} {load 0.005}} {
     variable cell
     ::gravik::util::need_tool sta
@@ -899,13 +900,13 @@ proc ::gravik::liberty::sta_check {libfile dir {from A} {slew 0.1} {load 0.005}}
     if {![regexp "Startpoint: $f " $out] || ![regexp {Endpoint: f } $out]} {
         error "gravik: sta found no path $f -> f:\n$out"
     }
-    if {![regexp {\n\s*([-0-9.]+)\s+([-0-9.]+)\s+\^\s+u1/F \(} $out -> d arr]} {
-        error "gravik: sta report has no rising u1/F line:\n$out"
+    if {![regexp {\n\s*([-0-9.]+)\s+([-0-9.]+)\s+(\^|v)\s+u1/F \(} $out -> d arr e]} {
+        error "gravik: sta report has no u1/F line:\n$out"
     }
     if {![regexp {([-0-9.]+)\s+data arrival time} $out -> at]} {
         error "gravik: sta report has no data arrival time"
     }
-    return [dict create cell_delay $d arrival $at text $out]
+    return [dict create cell_delay $d arrival $at edge [expr {$e eq "^" ? "rise" : "fall"}] text $out]
 }
 
 # ---------------------------------------------------------------- Verilog
@@ -945,6 +946,7 @@ proc ::gravik::liberty::verilog_model {libfile slew load} {
 
 # Delays in the specify block of a Verilog model: dict {rel cond} -> value.
 proc ::gravik::liberty::verilog_delays {vfile} {
+    if {![file exists $vfile]} { error "gravik: no Verilog model $vfile" }
     set t [::gravik::util::readfile $vfile]
     if {![regexp {specify(.*?)endspecify} $t -> body]} { error "gravik: $vfile has no specify block" }
     set out [dict create]
