@@ -132,3 +132,37 @@ namespace eval ::gravik::signoff {
         set fh [open $f a]; puts $fh $line; close $fh
     }
 }
+
+namespace eval ::gravik::signoff {
+    # Gate 5: the 16 cases at both Liberty corners against the Verilog model.
+    proc function {b rundir} {
+        set vmodel [file join $::gravik::root labs and3or3 gravik__and3or3_1.v]
+        set r [::gravik::function::gate [dict get $b netlists] $vmodel [file join $rundir function]]
+        return [dict create pass [dict get $r ok] detail [join [dict get $r failures] "; "] \
+                    table [dict get $r table] victims [dict get $r victims] corners [dict get $r corners]]
+    }
+
+    # The margin's simulated check: at each Liberty corner, the formula's
+    # V(k) and V(k-1) (at that corner's supply and RC style) against the
+    # transient's peak victim levels, and the settled levels against the
+    # trip. fr: the result of [function].
+    proc transient {b cell fr rundir} {
+        set wts [::gravik::cfg weights $cell]
+        set pass 1
+        set lines {}
+        foreach cr [dict get $fr corners] {
+            set cn [dict get $cr corner]
+            set c [::gravik::cfg liberty corners $cn]
+            set nl [dict get $b netlists [dict get $c rc]]
+            set s [::gravik::margin::simulate $nl $cell [dict get $c process] [dict get $c temp] \
+                       [dict get $c vdd] [file join $rundir transient $cn]]
+            set cc [::gravik::margin::couplings $nl [dict keys [dict remove $wts k]]]
+            set f [::gravik::margin::formula $cc [dict remove $wts k] [dict get $wts k] \
+                       [dict get $s cint] [dict get $c vdd] [dict get $s vtrip]]
+            lassign [::gravik::function::victim_check [::gravik::function::victims $cr] $f $wts [dict get $s vtrip]] ok ls
+            if {!$ok} { set pass 0 }
+            foreach l $ls { lappend lines "$cn: $l" }
+        }
+        return [dict create pass $pass detail [join $lines \n]]
+    }
+}

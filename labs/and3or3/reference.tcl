@@ -44,7 +44,7 @@ set pattern {Ct V Ct V Ct V Ct V A V A V A V B V B V B V C V C V C V}
 set n [llength $pattern]
 set xe [expr {[fx [expr {$n - 1}]] + 0.14}]
 # bottom ends {met1 met2} of trimmed aggressor fingers, by finger index
-set trim_ends {10 1.555 1.555 16 1.94 1.94 22 1.555 1.555 4 1.83 1.83}
+set trim_ends {10 1.51 1.51 16 1.915 1.915 22 1.51 1.51 4 1.81 1.81}
 # the device column starts at the first site edge 0.3 um past the field's
 # victim via; the cell is 2.88 um (6 sites) wider
 set x0 [expr {0.48 * ceil(($xe + 0.46 + 0.3) / 0.48 - 1e-9)}]
@@ -151,7 +151,8 @@ foreach net {A B C Ct} {
     set mid [expr {([fx $first] + [fx [lindex $last end]] + 0.14) / 2.0}]
     dict set pad $net [expr {0.24 + 0.48 * round(($mid - 0.24) / 0.48)}]
 }
-# victim fingers stop 0.14 under the aggressor buses, or under a pad
+# victim fingers stop 0.14 under the aggressor buses; beside a pad they stop
+# at 2.49, out of the pin access keep-out of the pad's track point (2.775 - 0.285)
 proc near_pad {x1 x2} {
     global pad
     foreach {p xc} $pad {
@@ -165,7 +166,7 @@ for {set i 0} {$i < $n} {incr i} {
     if {$net eq "V"} {
         set top1 [expr {[lindex $m1_abus 0] - 0.14}]
         set top2 [expr {[lindex $m2_abus 0] - 0.14}]
-        if {[near_pad $x1 $x2]} { set top1 [expr {2.655 - 0.14}]; set top2 $top1 }
+        if {[near_pad $x1 $x2]} { set top1 2.49; set top2 $top1 }
         r metal1 $x1 [lindex $m1_vbus 0] $x2 $top1
         r metal2 $x1 [lindex $m2_vbus 0] $x2 $top2
     } else {

@@ -1,0 +1,131 @@
+# Coupling and margin gates: weights per pin, the margin table over
+# processes x temperatures x RC styles, the transient check, and the
+# verdict's edge cases on planted tables.
+source [file join [file dirname [info script]] .. testutil.tcl]
+set cell gravik__and3or3_1
+proc rundir {n} { file join $::repo build tests margin $n }
+set W {A 1 B 1 C 1 Ct 2}
+
+test weights-1.1 {the reference's weights are 1:1:1:2 within the tolerance at every RC style} -body {
+    set r [::gravik::signoff::weights $cell [dict get [ref_build] netlists]]
+    puts [dict get $r detail]
+    dict get $r pass
+} -result 1
+
+# just past the tolerance on each side, one pin at a time
+set tol [::gravik::cfg weights tolerance_pct]
+foreach {tag pin f expect} [list A_high A [expr {1 + $tol/100.0*1.02}] 0 A_low A [expr {1 - $tol/100.0*1.02}] 0 \
+                                  Ct_high Ct [expr {1 + $tol/100.0*1.02}] 0 A_in A [expr {1 + $tol/100.0*0.9}] 1] {
+    test weights-2.$tag "one pin's coupling x $f: pass $expect" -body {
+        # the unit moves with the pin: solve for the factor that puts the
+        # pin just past the tolerance of the new mean
+        set cc [dict create A 2e-15 B 2e-15 C 2e-15 Ct 4e-15]
+        set n 4.0
+        set w [dict get $::W $pin]
+        # dev = x/((3+x)/4) - 1 with x the pin's ratio: x = 3(1+dev)/(4-(1+dev))
+        set d [expr {$f}]
+        set x [expr {3.0 * $d / (4.0 - $d)}]
+        dict set cc $pin [expr {$x * $w * 2e-15}]
+        dict get [::gravik::signoff::check_weights $cc $::W $tol] pass
+    } -result $expect
+}
+
+test weights-3.1 {a missing pin coupling is an error} -body {
+    ::gravik::signoff::check_weights {A 1e-15 B 1e-15 C 1e-15} $W $tol
+} -returnCodes error -match glob -result {*no coupling for pin Ct*}
+
+test weights-3.2 {a netlist without coupling to Vi is an error} -body {
+    set f [::gravik::util::writefile [file join [rundir nocc] x.spice] ".subckt x A Vi\nC1 A VGND 1f\n.ends\n"]
+    ::gravik::margin::couplings $f {A}
+} -returnCodes error -match glob -result {*no coupling from A*}
+
+test weights-3.3 {an unreadable capacitor line is an error} -body {
+    set f [::gravik::util::writefile [file join [rundir badc] x.spice] ".subckt x A Vi\nC1 A Vi 1.2zz\n.ends\n"]
+    ::gravik::margin::couplings $f {A}
+} -returnCodes error -match glob -result {*cannot read number*}
+
+# ------------------------------------------------------------ margin
+test margin-1.1 {the reference's least margin at fanout 1 meets the limit at every corner and RC style} -body {
+    set m [::gravik::signoff::margin [ref_build] $cell [rundir ref]]
+    set ::REF_MARGIN $m
+    puts [::gravik::margin::format_table [dict get $m rows]]
+    puts [dict get $m detail]
+    ::gravik::signoff::record margin [::gravik::margin::format_table [dict get $m rows]]
+    list [dict get $m pass] [llength [dict get $m rows]]
+} -result {1 36}
+
+test margin-1.2 {the transient check: formula vs peak victim levels, settled levels vs trip} -body {
+    set fr [::gravik::signoff::function [ref_build] [rundir ref]]
+    set t [::gravik::signoff::transient [ref_build] $cell $fr [rundir ref]]
+    puts [dict get $fr victims]
+    puts [dict get $t detail]
+    ::gravik::signoff::record margin "transient check:\n[dict get $fr victims]\n[dict get $t detail]"
+    dict get $t pass
+} -result 1
+
+# planted tables: one row fails just past the limit while the rest pass,
+# once with V(k) too low and once with V(k-1) too high
+proc row {rc p t fo vk vk1 vtrip} {
+    set f [dict create vk $vk vk1 $vk1 margin [expr {min($vk - $vtrip, $vtrip - $vk1)}] \
+        term [expr {($vk - $vtrip) <= ($vtrip - $vk1) ? "V(k) low" : "V(k-1) high"}]]
+    return [dict merge [dict create rc $rc process $p temp $t fanout $fo vtrip $vtrip] $f]
+}
+proc table_with {bad} {
+    set rows {}
+    foreach rc {nom hrhc lrlc} {
+        foreach p {tt ss} {
+            foreach t {-40 27 125} {
+                if {"$rc $p $t" eq [lindex $bad 0]} {
+                    lappend rows [row $rc $p $t 1 {*}[lrange $bad 1 end]]
+                } else {
+                    lappend rows [row $rc $p $t 1 0.82 0.55 0.68]
+                }
+                lappend rows [row $rc $p $t 4 0.6 0.4 0.68]
+            }
+        }
+    }
+    return $rows
+}
+set lim [expr {[::gravik::cfg margin limit_mv] / 1000.0}]
+foreach {tag bad expect} [list \
+    vk_low_past   [list "hrhc ss 125" [expr {0.68 + $lim - 0.0001}] 0.50 0.68] 0 \
+    vk1_high_past [list "lrlc tt -40" 0.85 [expr {0.68 - $lim + 0.0001}] 0.68] 0 \
+    vk_low_in     [list "hrhc ss 125" [expr {0.68 + $lim + 0.0001}] 0.50 0.68] 1 \
+    vk1_high_in   [list "lrlc tt -40" 0.85 [expr {0.68 - $lim - 0.0001}] 0.68] 1 \
+] {
+    test margin-2.$tag "planted table, one row [lindex $bad 0]: pass $expect" -body {
+        lassign [::gravik::margin::verdict [table_with $bad]] ok worst fails
+        list $ok [expr {$expect ? [llength $fails] : "[dict get $worst rc] [dict get $worst process] [dict get $worst temp]"}]
+    } -result [list $expect [expr {$expect ? 0 : [lindex $bad 0]}]]
+}
+test margin-2.fanout4_ignored {fanout 4 rows are reported, not judged} -body {
+    lindex [::gravik::margin::verdict [table_with {}]] 0
+} -result 1
+test margin-2.empty {a table with no row at the judged fanout is an error} -body {
+    ::gravik::margin::verdict {}
+} -returnCodes error -match glob -result {*no row at fanout*}
+
+# least and greatest: unequal inputs in both orders
+test margin-3.1 {V(k) takes the least set and V(k-1) the greatest, whatever the pin order} -body {
+    set out {}
+    foreach cc [list {A 2.0 B 2.1 C 2.2 Ct 4.0} {C 2.2 B 2.1 A 2.0 Ct 4.0} {A 2.2 B 2.1 C 2.0 Ct 4.5} {Ct 4.5 C 2.0 B 2.1 A 2.2}] {
+        set w [dict create]
+        foreach p [dict keys $cc] { dict set w $p [dict get {A 1 B 1 C 1 Ct 2} $p] }
+        set f [::gravik::margin::formula $cc $w 3 10.0 1.0 0.5]
+        lappend out [format "%.2f %.2f" [dict get $f vk] [dict get $f vk1]]
+    }
+    set out
+} -result {{0.60 0.43} {0.60 0.43} {0.63 0.45} {0.63 0.45}}
+test margin-3.2 {the worst row is the least margin whichever order the rows come in} -body {
+    set a [row nom tt 27 1 0.80 0.55 0.68]
+    set b [row hrhc ss 125 1 0.79 0.50 0.68]
+    set out {}
+    foreach rows [list [list $a $b] [list $b $a]] {
+        lassign [::gravik::margin::verdict $rows] ok worst
+        lappend out [dict get $worst rc]
+    }
+    set out
+} -result {hrhc hrhc}
+
+gravik_test_done
+cleanupTests
