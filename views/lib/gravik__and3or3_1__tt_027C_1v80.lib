@@ -56,7 +56,7 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
         index_2("0.0010, 0.0050, 0.0200");
     }
     cell ("gravik__and3or3_1") {
-        area : 30.3696;
+        area : 36.7632;
         leakage_power () {
             when : "Dis&!A&!B&!C&!Ct";
             value : 0.606178;
