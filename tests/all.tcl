@@ -10,6 +10,13 @@ set levels {format drc lvs extract cells lab block}
 if {[llength $argv]} { set levels $argv }
 set total 0; set passed 0; set failed 0; set skipped 0
 set failed_files {}
+# every cell is built from source first (tests/drc reads build/cells)
+puts "==== build: scripts/build.tcl"
+if {[catch {exec [info nameofexecutable] [file join [file dirname $here] scripts build.tcl] >@ stdout 2>@ stderr} msg]} {
+    puts "scripts/build.tcl failed: $msg"
+    incr failed
+    lappend failed_files scripts/build.tcl
+}
 foreach level $levels {
     set dir [file join $here $level]
     foreach f [lsort [glob -nocomplain -directory $dir *.test]] {

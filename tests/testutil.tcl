@@ -43,3 +43,8 @@ proc ::schematic {{b ""}} {
     }
     return [file join $::repo labs and3or3 gravik__and3or3_1.spice]
 }
+# One row of the gate report printed by .ci/run.
+proc ::gate_record {gate pass {detail ""}} {
+    ::gravik::signoff::record gates [format "%-28s %-4s %s" $gate [expr {$pass ? "PASS" : "FAIL"}] $detail]
+    return $pass
+}

@@ -79,6 +79,8 @@ fnt::timed "build + extraction nom/hrhc" {
 test function-1.1 "all 16 cases agree (ngspice tt and ss corners, Verilog, F = !Dis & (Ct ? A|B|C : A&B&C))" -body {
     set g [fnt::gate]
     puts [dict get $g table]
+    gate_record "5 function (16 cases, 2 corners)" [dict get $g ok] [join [dict get $g failures] "; "]
+    ::gravik::signoff::record gates "function table:\n[dict get $g table]"
     list [dict get $g ok] [dict get $g failures]
 } -result {1 {}}
 

@@ -102,6 +102,7 @@ test lef-1.3 "LEF gate on the committed LEF: pass (access points on every signal
         ::gravik::lef::gate $left::committed [left::mag] $left::cell [left::rundir gate]
     }]
     dict for {p pts} [dict get $g access points] { puts "    access $p: $pts" }
+    gate_record "6 LEF (equal, pin access)" [expr {[dict get $g verdict] eq "pass"}] [join [dict get $g failures] "; "]
     list [dict get $g verdict] [dict get $g failures]
 } -result {pass {}}
 
@@ -138,6 +139,7 @@ test lef-2.1 "fault: pin Dis moved one track off its shape (pin_off_shape.patch)
     set d [left::rundir off_shape]
     set lef [left::patched $left::committed pin_off_shape.patch $d]
     set g [::gravik::lef::gate $lef [left::mag] $left::cell [file join $d gate]]
+    ::gravik::signoff::record faults "pin_off_shape\tLEF\t[expr {[dict get $g verdict] eq "fail" ? "caught" : "MISSED"}]\t[lindex [dict get $g failures] 0]"
     list [dict get $g verdict] \
         [expr {[lsearch -glob [dict get $g failures] "pin Dis li1 8.795 1.870 9.230 2.200 does not lie on the layout's li1 of Dis"] >= 0}] \
         [expr {[lsearch -glob [dict get $g failures] "line * differs: *"] >= 0}]

@@ -23,6 +23,7 @@ foreach what {taps array} {
     test our-magic-$what "Magic full DRC of our cell, $what arrangement: no error" -body {
         set r [drct::note magic our_$what [::gravik::drc::magic_full \
             [our_arr $what gds] [our_arr $what top] [drct::rundir our_magic_$what]]]
+        gate_record "2 DRC Magic full ($what)" [expr {[dict get $r count] == 0}] "[dict get $r count] errors [dict get $r why]"
         list [dict get $r count] [dict get $r why]
     } -result {0 {}}
 }
@@ -34,11 +35,13 @@ foreach what {taps array} {
     test our-klayout-$what "KLayout DRC of our cell, $what arrangement: no error" -body {
         set r [drct::note klayout our_$what [::gravik::drc::klayout \
             [our_arr $what gds] [our_arr $what top] [drct::rundir our_klayout_$what]]]
+        gate_record "2 DRC KLayout ($what)" [expr {[dict get $r count] == 0}] "[dict get $r count] errors [dict get $r rules] (feol beol offgrid)"
         list [dict get $r count] [dict get $r rules]
     } -result {0 {}}
 }
 test our-xor "our cell is identical to no cell of hs, hd or hdll" -body {
     set r [drct::note xor our_cell [::gravik::xor::unique [drct::our_gds] $cell [drct::rundir our_xor]]]
+    gate_record "7 uniqueness (XOR)" [expr {[dict get $r verdict] eq "unique"}] "[dict get $r verdict] against [dict keys [dict get $r libraries]]"
     list [dict get $r verdict] [dict get $r identical] [dict get $r unchecked] [dict keys [dict get $r libraries]]
 } -result {unique {} {} {hs hd hdll}}
 

@@ -9,6 +9,7 @@ set W {A 1 B 1 C 1 Ct 2}
 test weights-1.1 {the reference's weights are 1:1:1:2 within the tolerance at every RC style} -body {
     set r [::gravik::signoff::weights $cell [dict get [ref_build] netlists]]
     puts [dict get $r detail]
+    gate_record "4 coupling weights" [dict get $r pass] [string map {"\n" " | "} [string trim [dict get $r detail]]]
     dict get $r pass
 } -result 1
 
@@ -51,6 +52,7 @@ test margin-1.1 {the reference's least margin at fanout 1 meets the limit at eve
     puts [::gravik::margin::format_table [dict get $m rows]]
     puts [dict get $m detail]
     ::gravik::signoff::record margin [::gravik::margin::format_table [dict get $m rows]]
+    gate_record "4 margin (formula)" [dict get $m pass] [dict get $m detail]
     list [dict get $m pass] [llength [dict get $m rows]]
 } -result {1 36}
 
@@ -60,6 +62,7 @@ test margin-1.2 {the transient check: formula vs peak victim levels, settled lev
     puts [dict get $fr victims]
     puts [dict get $t detail]
     ::gravik::signoff::record margin "transient check:\n[dict get $fr victims]\n[dict get $t detail]"
+    gate_record "4 margin (transient)" [dict get $t pass] "formula vs peak and settled levels at both Liberty corners"
     dict get $t pass
 } -result 1
 

@@ -6,6 +6,7 @@ proc rundir {n} { file join $::repo build tests lvs $n }
 
 test lvs-1.1 {the reference cell matches its schematic} -body {
     set r [::gravik::signoff::lvs [ref_build] $cell [schematic] [rundir ref]]
+    gate_record "3 LVS (netgen)" [dict get $r pass] [dict get $r detail]
     list [dict get $r pass] [dict get $r detail]
 } -result {1 {}}
 

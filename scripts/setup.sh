@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# Installs what the project uses from Debian's packages and checks that the
+# EDA tools of this machine's image are on PATH. Exits non-zero when
+# anything is missing: a check that cannot run never passes.
+set -u
+need_apt=()
+command -v tclsh >/dev/null 2>&1 || need_apt+=(tcl)
+command -v patch >/dev/null 2>&1 || need_apt+=(patch)
+command -v make >/dev/null 2>&1 || need_apt+=(make)
+command -v python3 >/dev/null 2>&1 || need_apt+=(python3)
+echo 'package require tcltest 2' | tclsh >/dev/null 2>&1 || need_apt+=(tcl)
+if [ ${#need_apt[@]} -gt 0 ]; then
+    echo "setup: installing ${need_apt[*]} from Debian's packages"
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -q >/dev/null && apt-get install -y -q "${need_apt[@]}" >/dev/null || {
+        echo "setup: apt-get install ${need_apt[*]} failed"; exit 1; }
+fi
+missing=0
+for t in tclsh magic netgen klayout ngspice iverilog vvp openroad sta yosys patch make; do
+    if ! command -v "$t" >/dev/null 2>&1; then echo "setup: $t is not on PATH"; missing=1; fi
+done
+: "${PDK_ROOT:=/opt/pdk}"
+: "${FLOW_HOME:=/opt/orfs/flow}"
+[ -d "$PDK_ROOT/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT=$PDK_ROOT"; missing=1; }
+[ -d "$FLOW_HOME/platforms/sky130hs" ] || { echo "setup: no sky130hs platform under FLOW_HOME=$FLOW_HOME"; missing=1; }
+py=${PYTHON_EXE:-/opt/eda/bin/python3}
+"$py" -c 'import klayout.db' 2>/dev/null || { echo "setup: $py has no klayout module"; missing=1; }
+exit $missing

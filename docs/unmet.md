@@ -1,0 +1,23 @@
+# Unmet list
+
+One list of every figure not yet met and every lab, cell, row, fault and
+check of the roadmap not yet built. CI prints it (`scripts/report.tcl`). It
+is empty only when all are built and met; no release is cut while it holds
+a row. Each row: | item | kind | status and reason |.
+
+| item | kind | status and reason |
+|---|---|---|
+| Lab: skewed threshold inverter, measured beside sky130_fd_sc_hs__inv_1 | milestone 1 lab | not built |
+| Lab: static configuration latch with reset | milestone 1 lab | not built |
+| Lab: Input-Low-Initializer (transmission gate plus discharge nfet) | milestone 1 lab | not built |
+| Fault: the ILI discharge contact removed | milestone 1 fault | not built (needs the ILI lab) |
+| Margin at -40/27/125 C over tt and ss for the threshold inverter, latch and ILI labs | milestone 1 figures | not built (labs not built) |
+| Liberty arcs from Dis and Ct for the latch and ILI labs | milestone 1 views | not built |
+| Cell: regenerative initializer with a tristate inverter | milestone 2 cell | not built |
+| Cell: polymorphic AO21-OA21 (transistor count against the CMOS pair) | milestone 2 cell | not built |
+| Block: a chain of configuration latches driving the polymorphic gates, using every cell, routed on sky130hs | milestone 2 block | not built (the block of this issue uses the AND3-OR3 cell and hs cells only) |
+| Cell: 4-input LUT mux tree of transmission gates | milestone 3 cell | not built |
+| Cell: switch-box pass-gate cell controlled by a configuration bit | milestone 3 cell | not built |
+| Cell: CBML gate whose output holds until the next evaluation | milestone 3 cell | not built |
+| Tile: the 4-LUT and switch box as a tiny eFPGA tile | milestone 3 tile | not built |
+| Drives: gravik__and3or3_1 has one drive (the _1 output inverter) | library | further drives not built |
