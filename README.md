@@ -1,0 +1,78 @@
+# Gravik
+
+An open teaching library of crosstalk-computing standard cells for SKY130,
+as graded Tcl layout labs. Each lab ships a reference cell written as a Magic
+Tcl script that paints and labels every shape, a stub for the student, and a
+Tcl checker that grades a result. The cells abut the kit's high-speed cells
+(sky130_fd_sc_hs) on 3.33 um rows and 0.48 um sites.
+
+The physics that plain tools miss: a crosstalk gate computes in drawn metal.
+Aggressor lines couple into a floating victim net Vi, and a threshold
+inverter reads it. Netgen sees the coupling fingers as wires, so every check
+reads the coupling from Magic's extraction with parasitics and recomputes
+V(m) = m Cc/(Cint + CL) VDD against the simulated trip point
+(docs/specification.md, "Victim margin").
+
+## On a fresh machine
+
+The main job (builds every cell from source and runs the lab checker on the
+reference):
+
+    bash scripts/setup.sh && tclsh scripts/build.tcl && tclsh labs/and3or3/check.tcl labs/and3or3/reference.tcl
+
+The tests (the command that `.ci/run` calls):
+
+    bash scripts/setup.sh && tclsh tests/all.tcl
+
+`tests/all.tcl` builds the cells, then runs the levels format, drc, lvs,
+extract, cells, lab and block in order (`tclsh tests/all.tcl lvs` runs one
+level) and ends with the line 'N passed, N failed'. `bash .ci/run` runs the
+same and prints the reports: the gate results, the margin table, the fault
+table, the block's DRC and LVS, the lab score and the unmet list.
+
+The machine needs the EDA tools of this project's machine image on PATH
+(Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, ngspice,
+Icarus Verilog, OpenROAD and OpenSTA, Yosys), the sky130A kit in
+`$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`; `scripts/setup.sh`
+installs the Debian packages it uses (tcl, patch, make) and fails, naming
+it, when a tool is missing.
+
+## Layout of the repository
+
+- `labs/and3or3/`: the polymorphic AND3-OR3 lab: `reference.tcl` (the
+  reference cell gravik__and3or3_1), `stub.tcl`, `check.tcl`, the
+  hand-written schematic `gravik__and3or3_1.spice`, the Verilog model and
+  the handout.
+- `gravik/`: one Tcl package, one file per sign-off step (config, template,
+  drc, lvs, extract, margin, sim, function, liberty, lef, xor, block,
+  sandbox, signoff, spec, unmet).
+- `views/`: committed LEF and Liberty.
+- `block/`: the routed sky130hs block's sources.
+- `tests/`: tcltest files by level; `tests/cases/` holds test inputs the
+  project writes, among them the fixed fault list as deliberate-test-bug
+  patches (`tests/cases/faults/`).
+- `docs/specification.md`: the project's limits; `docs/unmet.md`: the
+  unmet list.
+
+## The cell gravik__and3or3_1
+
+Pins A, B, C (coupling weight 1), Ct (weight 2), Dis, F; F = !Dis & (Ct ?
+A|B|C : A&B&C) under the protocol that inputs are low while Dis is high and
+rise at most once per evaluation. 11.04 x 3.33 um (23 sites, 36.8 um2):
+a field of 26 stacked met1+met2 fingers at 0.28 um pitch beside a
+2.88 um device column (discharge nfet, nfet_01v8_lvt/pfet_01v8_hvt threshold
+inverter, output inverter). The kit's CMOS equivalent
+(and3_1 + or3_1 + mux2_1) is 33.57 um2: this cell is larger, because its
+coupling field does not lie over the transistors.
+
+Figures from the run of 2026-12-17 (`tclsh tests/extract/margin.test` on
+this machine): Cc per unit 2.14 fF (nominal), 2.63 fF (high-C),
+2.46 fF (low-C); least victim margin at fanout 1 over tt/ss x -40/27/125 C x
+the three RC styles 107.1 mV (low-C, tt, -40 C, V(k-1) side), against the
+specification's 100 mV. At fanout 4 the margin is negative at every corner
+(-82 to -6 mV): the victim drives one threshold inverter.
+
+## CI time
+
+`.ci/run` on a clean clone: see the closing section of this file for the
+measured time.
