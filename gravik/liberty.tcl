@@ -136,8 +136,8 @@ proc ::gravik::liberty::ramp_ns {slew_ns} {
 # One instance of the cell with its own sources. $edges: dict pin -> list of
 # {t_start_ns ramp_ns to_level(0/1)} in time order; a pin starts at its
 # initial level (1 for Dis, 0 for the others).
-proc ::gravik::liberty::instance {k ports vdd load_pf edges} {
-    variable cell
+proc ::gravik::liberty::instance {k ports vdd load_pf edges {cell {}}} {
+    if {$cell eq ""} { set cell $::gravik::liberty::cell }
     set lines {}
     set map [dict create VGND 0 VNB 0 VPB vp$k VPWR vp$k F f$k]
     foreach p {A B C Ct Dis} {
