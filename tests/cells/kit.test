@@ -91,5 +91,6 @@ test kit-nokit "a kit cell that is not in the GDS is an error" -body {
     ::gravik::kit::extract [file join $kdir nokit] {nokit__and3_1}
 } -returnCodes error -match glob -result {gravik: cell nokit__and3_1 is not in*}
 
+gate_record "6 kit comparison" [expr {$::tcltest::numTests(Failed) == 0 && $::tcltest::numTests(Passed) > 0}] "report figures = fresh ngspice run (hs and3_1+or3_1+mux2_1 extracted)"
 gravik_test_done
 cleanupTests

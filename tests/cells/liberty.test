@@ -182,5 +182,6 @@ test sim-no-ngspice "no ngspice on PATH is an error" -body {
     } finally { set ::env(PATH) $old; array unset ::auto_execs }
 } -returnCodes error -match glob -result {gravik: tool 'ngspice' is not on PATH}
 
+gate_record "6 Liberty regeneration" [expr {$::tcltest::numTests(Failed) == 0 && $::tcltest::numTests(Passed) > 0}] "[llength $corners] corners regenerated and compared within regen_rel_pct/regen_abs_ps; halve_delay.patch caught; limits and garbled inputs"
 gravik_test_done
 cleanupTests

@@ -61,5 +61,6 @@ test sta-no-arc "a Liberty without the A arcs gives no path a -> f: an error" -b
     ::gravik::liberty::sta_check [file join $d noarc.lib] $d
 } -returnCodes error -match glob -result {gravik: sta found no path*}
 
+gate_record "6 STA (OpenSTA)" [expr {$::tcltest::numTests(Failed) == 0 && $::tcltest::numTests(Passed) > 0}] "a->f and dis->f timed with each Liberty; cell delay = table value"
 gravik_test_done
 cleanupTests

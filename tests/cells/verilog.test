@@ -117,5 +117,6 @@ test verilog-missing "a missing model is an error" -body {
     check_delays /nonexistent/m.v [::gravik::liberty::lib_path tt_027C_1v80]
 } -returnCodes error -match glob -result {gravik: no Verilog model*}
 
+gate_record "6 Verilog model" [expr {$::tcltest::numTests(Failed) == 0 && $::tcltest::numTests(Passed) > 0}] "specify delays = tt Liberty; iverilog 16 input sets"
 gravik_test_done
 cleanupTests
