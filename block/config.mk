@@ -28,6 +28,8 @@ export PLACE_DENSITY = 0.35
 
 # keep the instances of block.v as written
 export PRE_FLOORPLAN_TCL = $(GRAVIK_BLOCK_SRC)/dont_touch.tcl
+# the gates at fixed sites clear of the met4 straps
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(GRAVIK_BLOCK_SRC)/place_gates.tcl
 export DONT_BUFFER_PORTS = 1
 export REMOVE_ABC_BUFFERS = 0
 export GPL_TIMING_DRIVEN = 0
@@ -37,3 +39,8 @@ export SKIP_INCREMENTAL_REPAIR = 1
 
 # fixed seed for the detailed router
 export OR_SEED = $(GRAVIK_BLOCK_OR_SEED)
+
+# a block of this size routes in a few iterations: stop the detailed router
+# after 20 (ORFS default 64); ::gravik::block::flow fails a run whose router
+# left violations (reports/.../5_route_drc.rpt)
+export DETAILED_ROUTE_END_ITERATION = 20

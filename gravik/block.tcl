@@ -124,6 +124,93 @@ proc ::gravik::block::sha {args} {
     return $h
 }
 
+# The routing abstract of the cell that the flow reads, written from its LEF
+# into the run folder. The coupling pins (A B C Ct) are combs of 0.14 um
+# met1/met2 fingers between fingers of the victim; the router reached them
+# off its met2 tracks and left met2 spacing violations at pin A of every gate
+# (run of this step with views/lef/gravik__and3or3_1.lef as it is). So for a
+# pin that has a met2 rectangle wide enough for a via2 landing (0.2 um cut
+# plus 0.04 um met2 enclosure each side: 0.28 um both ways), only those
+# rectangles and its li1 stay pin shapes; its other met1 and met2 rectangles
+# become obstructions. The GDS, DRC and LVS are unchanged: the merged GDS
+# holds the cell's own layout and the sign-off checks it.
+proc ::gravik::block::routing_lef {in out {landing 0.28}} {
+    if {![file isfile $in]} { error "gravik: no LEF $in" }
+    set lines [split [::gravik::util::readfile $in] \n]
+    # first pass: pins and their rectangles by layer
+    set pin ""; set layer ""; set inport 0
+    set rects [dict create]
+    foreach line $lines {
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} { set inport 0; continue }
+        if {[regexp {^\s*PORT\s*$} $line]} { set inport 1; continue }
+        if {$inport && [regexp {^\s*END\s*$} $line]} { set inport 0; continue }
+        if {$inport && [regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} continue
+        if {$inport && [regexp {^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $pin [list $layer $x1 $y1 $x2 $y2]
+        }
+    }
+    set keep [dict create]; set moved {}
+    dict for {p rs} $rects {
+        set land {}
+        foreach r $rs {
+            lassign $r l x1 y1 x2 y2
+            if {$l eq "met2" && $x2 - $x1 >= $landing - 1e-9 && $y2 - $y1 >= $landing - 1e-9} { lappend land $r }
+        }
+        if {![llength $land]} continue
+        foreach r $rs {
+            lassign $r l
+            if {$l in {met1 met2} && $r ni $land} { lappend moved $r } else { dict lappend keep $p $r }
+        }
+    }
+    if {![llength $moved]} { error "gravik: no pin of $in has a met2 landing: nothing to change" }
+    # second pass: write the pins that changed from 'keep', add 'moved' to OBS
+    set out_lines {}; set pin ""; set inport 0; set skip 0; set obs_done 0
+    foreach line $lines {
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} { set inport 0 }
+        if {[regexp {^\s*PORT\s*$} $line] && [dict exists $keep $pin]} {
+            lappend out_lines $line
+            set last ""
+            foreach r [dict get $keep $pin] {
+                lassign $r l x1 y1 x2 y2
+                if {$l ne $last} { lappend out_lines "      LAYER $l ;"; set last $l }
+                lappend out_lines "        RECT $x1 $y1 $x2 $y2 ;"
+            }
+            set skip 1
+            continue
+        }
+        if {$skip} {
+            if {[regexp {^\s*END\s*$} $line]} { set skip 0; lappend out_lines $line }
+            continue
+        }
+        if {[regexp {^\s*OBS\s*$} $line]} {
+            lappend out_lines $line
+            foreach l {met1 met2} {
+                lappend out_lines "      LAYER $l ;"
+                foreach r $moved {
+                    lassign $r rl x1 y1 x2 y2
+                    if {$rl eq $l} { lappend out_lines "        RECT $x1 $y1 $x2 $y2 ;" }
+                }
+            }
+            set obs_done 1
+            continue
+        }
+        lappend out_lines $line
+    }
+    if {!$obs_done} { error "gravik: $in has no OBS section" }
+    ::gravik::util::writefile $out [join $out_lines \n]
+    return [dict create lef $out moved [llength $moved] pins [dict keys $keep]]
+}
+
+# The detailed router's own final report: a run that left violations fails.
+proc ::gravik::block::route_violations {dir} {
+    variable top
+    set rpt [file join $dir reports sky130hs $top base 5_route_drc.rpt]
+    if {![file exists $rpt]} { error "gravik: the block flow wrote no router report $rpt" }
+    set n [regexp -all -line {^violation type:} [::gravik::util::readfile $rpt]]
+    if {$n > 0} { error "gravik: the detailed router left $n violations in the block (see $rpt)" }
+    return 0
+}
+
 # The environment the flow reads (block/config.mk) for one variant.
 proc ::gravik::block::flow_env {variant platform sdc} {
     variable or_seed
@@ -142,7 +229,8 @@ proc ::gravik::block::flow_env {variant platform sdc} {
         dict for {k f} $v {
             if {![file exists $f]} { error "gravik: the block needs the cell's $k view $f" }
         }
-        dict set env GRAVIK_BLOCK_LEFS [dict get $v lef]
+        dict set env GRAVIK_BLOCK_LEFS [dict get [routing_lef [dict get $v lef] \
+            [file join [file dirname $platform] [file rootname [file tail [dict get $v lef]]].routing.lef]] lef]
         dict set env GRAVIK_BLOCK_LIBS [dict get $v lib]
         dict set env GRAVIK_BLOCK_GDS [dict get $v gds]
     }
@@ -205,6 +293,7 @@ proc ::gravik::block::flow {{variant auto} {force 0}} {
     foreach f [list $gds $odb] {
         if {![file exists $f]} { error "gravik: block flow made no $f" }
     }
+    route_violations $dir
     ::gravik::util::writefile [file join $dir flow.seconds] $secs
     ::gravik::util::writefile $keyfile $key
     return [dict create dir $dir results $res gds $gds odb $odb reused 0 seconds $secs variant $variant]
@@ -286,13 +375,44 @@ proc ::gravik::block::extract_gds {gds top dir} {
     set dir [file normalize $dir]
     set out [file join $dir $top.spice]
     file delete $out
-    set script [string map [list @GDS@ [list $gds] @TOP@ $top] {
+    # The merged GDS keeps a cell's labels but not which of them are ports:
+    # read back, every label of our cell on a port layer is a port, so its
+    # labelled internal nets (Vi, FI) would become subcircuit pins. The ports
+    # of our cells are the ones gravik/config.tcl lists (ports ...).
+    set fix ""
+    dict for {c plist} [::gravik::cfg ports] {
+        append fix [string map [list @C@ $c @P@ [list $plist]] {
+            if {[cellname list exists @C@] ne "0"} {
+                load @C@
+                select top cell
+                set gravik_names {}
+                set i [port first]
+                while {$i >= 0} { lappend gravik_names [port $i name]; set i [port $i next] }
+                foreach n $gravik_names {
+                    if {$n ni @P@} {
+                        select clear
+                        findlabel $n
+                        select area label
+                        port remove
+                        puts "GRAVIK_UNPORT @C@ $n"
+                    }
+                }
+                select clear
+            }
+        }]
+    }
+    set script [string map [list @GDS@ [list $gds] @TOP@ $top @FIX@ $fix] {
         gds read @GDS@
+        @FIX@
         if {[cellname list exists @TOP@] eq "0"} {
             puts "GRAVIK_NOTOP"
         } else {
             load @TOP@
             select top cell
+            # connectivity only: with coupling capacitance on, Magic exports
+            # every node near an overlapping neighbour as a subcell port
+            # (labelled internal nets such as Vi of the gravik cell)
+            extract no all
             extract all
             ext2spice lvs
             ext2spice -o @TOP@.spice
