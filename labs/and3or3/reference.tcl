@@ -55,8 +55,9 @@ set H 3.33
 # (Magic reads these properties in the units set by 'units', here um)
 property FIXED_BBOX [format "0 0 %.3f %.3f" $W $H]
 # implant and well edges as the kit's high-speed cells draw them
-property MASKHINTS_NSDM [format "%.3f %.3f %.3f %.3f" -0.19 -0.19 [expr {$W + 0.19}] 1.66]
-property MASKHINTS_PSDM [format "%.3f %.3f %.3f %.3f" -0.19 1.66 [expr {$W + 0.19}] 3.52]
+# (over the cell's width only: the hs cells keep their implants inside it)
+property MASKHINTS_NSDM [format "%.3f %.3f %.3f %.3f" 0 -0.19 $W 1.66]
+property MASKHINTS_PSDM [format "%.3f %.3f %.3f %.3f" 0 1.66 $W 3.52]
 r nwell -0.19 1.66 [expr {$W + 0.19}] 3.52
 r pwell 0 0 $W 1.66
 # rails: met1 0.49 um centred on the row edges, li1 0.17 um
@@ -106,23 +107,26 @@ cut pc [dx 1.235] 1.515
 r locali [dx 0.635] 0.44 [dx 0.805] 1.60
 r locali [dx 0.635] 1.43 [dx 1.40] 1.60
 
-# output inverter: nfet_01v8 W=0.74, pfet_01v8 W=1.12, L=0.15
-r ndiff [dx 2.085] 0.40 [dx 2.765] 1.14
-r nfet [dx 2.35] 0.40 [dx 2.50] 1.14
-r pdiff [dx 2.085] 1.84 [dx 2.765] 2.96
-r pfet [dx 2.35] 1.84 [dx 2.50] 2.96
-r poly [dx 2.35] 0.27 [dx 2.50] 0.40
-r poly [dx 2.35] 1.14 [dx 2.50] 1.84
-r poly [dx 2.35] 2.96 [dx 2.50] 3.09
-foreach y {0.545 0.975} { cut ndc [dx 2.21] $y; cut ndc [dx 2.64] $y }
-foreach y {2.05 2.39 2.73} { cut pdc [dx 2.21] $y; cut pdc [dx 2.64] $y }
-r locali [dx 2.125] 0.0 [dx 2.295] 1.14         ;# nfet source to VGND
-r locali [dx 2.125] 1.885 [dx 2.295] 3.33        ;# pfet source to VPWR
-r locali [dx 2.555] 0.38 [dx 2.725] 2.90        ;# F
+# output inverter: nfet_01v8 W=0.74, pfet_01v8 W=1.12, L=0.15; its diffusion
+# ends 0.125 um inside the cell's right edge, so that the n+ and p+ implants
+# Magic grows around it stay inside the cell as the hs cells' do; the F li1
+# is widened to the left to cover the contacts and stay on its track
+r ndiff [dx 2.075] 0.40 [dx 2.755] 1.14
+r nfet [dx 2.34] 0.40 [dx 2.49] 1.14
+r pdiff [dx 2.075] 1.84 [dx 2.755] 2.96
+r pfet [dx 2.34] 1.84 [dx 2.49] 2.96
+r poly [dx 2.34] 0.27 [dx 2.49] 0.40
+r poly [dx 2.34] 1.14 [dx 2.49] 1.84
+r poly [dx 2.34] 2.96 [dx 2.49] 3.09
+foreach y {0.545 0.975} { cut ndc [dx 2.20] $y; cut ndc [dx 2.63] $y }
+foreach y {2.05 2.39 2.73} { cut pdc [dx 2.20] $y; cut pdc [dx 2.63] $y }
+r locali [dx 2.115] 0.0 [dx 2.285] 1.14         ;# nfet source to VGND
+r locali [dx 2.115] 1.885 [dx 2.285] 3.33       ;# pfet source to VPWR
+r locali [dx 2.545] 0.38 [dx 2.725] 2.90        ;# F
 # FI gate contact
-r poly [dx 2.08] 1.32 [dx 2.50] 1.65
-cut pc [dx 2.215] 1.485
-r locali [dx 1.585] 1.40 [dx 2.38] 1.57
+r poly [dx 2.07] 1.32 [dx 2.49] 1.65
+cut pc [dx 2.205] 1.485
+r locali [dx 1.585] 1.40 [dx 2.37] 1.57
 
 # ---------------------------------------------------------------- coupling
 # Fingers: finger i at x = xf + 0.28 i, 0.14 um wide, on met1 and met2.

@@ -27,7 +27,7 @@ platform files under `$FLOW_HOME/platforms/sky130hs` give them).
 | `template.vpwr_li1` | 3.245 3.415 | um | VPWR li1 rail |
 | `template.nwell_y` | 1.66 3.52 | um | nwell, y from-to |
 | `template.nwell_x_overhang` | 0.19 | um | nwell past each side of the cell |
-| `template.nsdm_y` | -0.19 1.66 | um | n+ implant, y from-to, full cell width plus 0.19 um |
+| `template.nsdm_y` | -0.19 1.66 | um | n+ implant, y from-to, over the cell's width (x 0 to W) as the hs cells draw it |
 | `template.psdm_y` | 1.66 3.52 | um | p+ implant, y from-to, likewise |
 | `template.tap_cell` | sky130_fd_sc_hs__tapvpwrvgnd_1 | - | well tap used in rows and tests |
 | `template.fill_cells` | sky130_fd_sc_hs__fill_1 sky130_fd_sc_hs__fill_2 sky130_fd_sc_hs__fill_4 sky130_fd_sc_hs__fill_8 | - | fill cells |
