@@ -12,6 +12,7 @@ if {[catch {::gravik::block::signoff $variant} so]} {
     set so {}
 }
 puts "block sign-off: [expr {$so_err eq "" ? [::gravik::block::report $so] : "ERROR $so_err"}]"
+::gravik::signoff::record block [expr {$so_err eq "" ? [::gravik::block::report $so] : "the block sign-off did not run: $so_err"}]
 # a value of the sign-off; a sign-off that did not run fails every test
 proc so {args} {
     if {$::so_err ne ""} { error "block sign-off did not run: $::so_err" }

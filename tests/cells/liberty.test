@@ -68,6 +68,7 @@ test liberty-regen-halved "halve_delay.patch on a copy of the tt Liberty: the re
     if {![string match "deliberate test bug*" $first]} { error "patch does not start with 'deliberate test bug'" }
     exec patch -s -o [file join $d halved.lib] $copy [file join $cases halve_delay.patch]
     set fails [::gravik::liberty::check_regen [file join $d halved.lib] [dict get $fresh tt_027C_1v80]]
+    ::gravik::signoff::record faults "halve_delay\tLiberty regeneration\t[expr {[llength $fails] ? "caught" : "MISSED"}]\t[lindex $fails 0]"
     list [llength $fails] [string match {*timing\[A|Ct&!B&!C|combinational_rise\]/cell_rise(*)/\[0.1000,0.0050\]:*} [lindex $fails 0]]
 } -result {1 1}
 
