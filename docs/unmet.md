@@ -21,3 +21,6 @@ a row. Each row: | item | kind | status and reason |.
 | Cell: CBML gate whose output holds until the next evaluation | milestone 3 cell | not built |
 | Tile: the 4-LUT and switch box as a tiny eFPGA tile | milestone 3 tile | not built |
 | Drives: gravik__and3or3_1 has one drive (the _1 output inverter) | library | further drives not built |
+| Liberty: internal power of the input pins (energy when an input switches and F does not) | view | not characterized; the Liberty has rise_power/fall_power on the arcs only |
+| LEF: aggressor pins A, B, C, Ct usable by the router as written | view | the pins' PORT geometry is the whole met1/met2 finger comb; the block flow routes them through a routing abstract written at run time (gravik/block.tcl, routing_lef) |
+| Victim margin at fanout 4 | figure (reported, no limit set) | -82 to -6 mV at every corner: one threshold inverter per victim |
