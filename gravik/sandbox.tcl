@@ -342,13 +342,18 @@ namespace eval ::gravik::sandbox {
         }
     }
 
+    # lsearch: options by their full names only (Tcl takes any unique
+    # prefix, so '-re' would be -regexp), no -regexp, bounded glob patterns
     proc _lsearch {i args} {
         if {[llength $args] < 2} { return -code error {wrong # args: should be "lsearch ?-option ...? list pattern"} }
         set opts [lrange $args 0 end-2]
+        set flags {-exact -glob -all -inline -not -integer -real -nocase -sorted -ascii -dictionary -decreasing -increasing -bisect -subindices}
         set mode glob
-        foreach o $opts {
-            if {$o in {-regexp}} { refuse lsearch "-regexp is not allowed" }
-            if {$o eq "-exact"} { set mode exact }
+        for {set k 0} {$k < [llength $opts]} {incr k} {
+            set o [lindex $opts $k]
+            if {$o in {-start -index}} { incr k; continue }
+            if {$o ni $flags} { refuse lsearch "option '$o' is not allowed (full names only: [join [concat $flags -start -index] { }]; no -regexp)" }
+            if {$o in {-exact -integer -real -sorted}} { set mode exact }
             if {$o eq "-glob"} { set mode glob }
         }
         if {$mode eq "glob"} { glob_ok lsearch [lindex $args end] }
@@ -383,8 +388,13 @@ namespace eval ::gravik::sandbox {
     proc _string {i args} {
         set sub [lindex $args 0]
         set rest [lrange $args 1 end]
-        set full [lsearch -inline -glob {bytelength cat compare equal first index is last length map match range repeat replace reverse tolower totitle toupper trim trimleft trimright wordend wordstart} $sub*]
-        if {$sub eq "" || $full eq ""} { return -code error "unknown or ambiguous subcommand \"$sub\"" }
+        set all {bytelength cat compare equal first index is last length map match range repeat replace reverse tolower totitle toupper trim trimleft trimright wordend wordstart}
+        set full [lsearch -all -inline -exact $all $sub]
+        if {$full eq ""} { set full [lsearch -all -inline -glob $all [string map {* "" ? "" [ "" ] "" \\ ""} $sub]*] }
+        if {$sub eq "" || [llength $full] != 1} {
+            return -code error "unknown or ambiguous subcommand \"$sub\": must be one of [join $all {, }]"
+        }
+        set full [lindex $full 0]
         switch -- $full {
             match { glob_ok "string match" [lindex $rest end-1] }
             repeat {
@@ -394,7 +404,11 @@ namespace eval ::gravik::sandbox {
                 }
             }
             is {
-                if {"-failindex" in $rest} { refuse "string is" "-failindex is not allowed" }
+                # 'string is class ?-strict? string' only: no -failindex
+                # (which Tcl also takes as any prefix, -f ...)
+                if {!([llength $rest] == 2 || ([llength $rest] == 3 && [lindex $rest 1] eq "-strict"))} {
+                    refuse "string is" "only 'string is class ?-strict? string' is allowed"
+                }
             }
         }
         return [string $full {*}$rest]

@@ -44,9 +44,10 @@ namespace eval ::check {
     variable here $::here
     # Backstops on the Magic process that runs a submission, for a single
     # command the sandbox's count cannot stop (a Tcl bignum, a huge
-    # string): address space in KiB and CPU seconds. A run stopped by one
-    # of them scores 0 on sandbox and rebuild; they are never a way to pass.
-    variable magic_vmem_kb 4194304
+    # string): address space in KiB (Magic builds the reference in 256 MiB)
+    # and CPU seconds. A run stopped by one of them scores 0 on sandbox and
+    # rebuild; they are never a way to pass.
+    variable magic_vmem_kb 1048576
     variable magic_cpu_s 600
     # Magic type names (.mag sections) of the kit devices in gravik/config.tcl
     variable device_types {
@@ -102,8 +103,9 @@ namespace eval ::check {
                                sh $magic_vmem_kb $magic_cpu_s $rcfile $sf < /dev/null > $log 2>@1} msg]
         } finally { cd $cwd }
         if {![file exists $result]} {
-            set tail [string range [::gravik::util::readfile $log] end-600 end]
-            error "Magic stopped before the sandbox gave a result ([expr {$rc ? $msg : {no error}}]): $tail"
+            set last [lindex [lsearch -all -inline -not -exact [split [::gravik::util::readfile $log] \n] ""] end]
+            set why [lindex [split [expr {$rc ? $msg : "no error"}] \n] 0]
+            error "Magic stopped before the sandbox gave a result (memory or CPU backstop?): $why; last line of cell/sandbox.log: $last"
         }
         set r [string trim [::gravik::util::readfile $result]]
         if {[catch {dict size $r}] || ![dict exists $r ok] || ![dict exists $r message]} {

@@ -52,13 +52,13 @@ test sandbox-1.3 {the plain Tcl the lab allows works: procs, return from loops, 
         set g 7
         proc gl {} { global g; return $g }
         puts "[q] [w] [f] [d] [gl]"
-        puts [list [string toupper ab] [string length abc] [format %.3f 1.5] [lsearch {V A V} A] [lsearch -all {V A V} V]]
+        puts [list [string toupper ab] [string length abc] [format %.3f 1.5] [lsearch {V A V} A] [lsearch -all {V A V} V] [lsearch -exact -start 1 {V A V} V] [string is double -strict 1.5] [string tou x]]
         lassign {1 2} a b
         puts [expr {min($a, $b) + max(1, 2) + round(2.6)}]
     }]
     list [brief $r] [dict get $r output]
 } -result {{1 ok} {got2 5 20 a 2 b 2 l {x y} 7
-AB 3 1.500 1 {0 2}
+AB 3 1.500 1 {0 2} 2 1 X
 6
 }}
 
@@ -181,6 +181,9 @@ foreach {tag src} {
     fmtwidth   {format %1000s x}
     fmtstar    {format %*s 100000000 x}
     stringis   {string is integer -failindex v x}
+    stringisf  {string is integer -f v x}
+    lsearchre2 {lsearch -re {a b} a}
+    lsearchre3 {lsearch -all -regexp {a b} a}
 } {
     test sandbox-3.$tag "refused: $src" -body {
         set ::calls {}

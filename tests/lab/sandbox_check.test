@@ -142,6 +142,12 @@ test check-3.loop {an endless loop: command limit, 0} -body {
     list $code [score $t sandbox] [regexp {  - sandbox: command limit: more than [0-9]+ commands[^\n]*\(line 2\)} $t]
 } -result {0 0/5 1}
 
+test check-3.memory {a memory bomb (a doubling string, few commands) stops Magic at the backstop: 0, the checker goes on} -body {
+    set f [::gravik::util::writefile [file join $::ckdir memory.tcl] "set s \[string repeat a 1000\]\nfor {set i 0} {\$i < 40} {incr i} {append s \$s}\n"]
+    lassign [check $f memory -only {sandbox rebuild}] code t
+    list $code [score $t sandbox] [score $t rebuild] [regexp {  - sandbox: could not run: Magic stopped before the sandbox gave a result} $t]
+} -result {0 0/5 0/5 1}
+
 test check-3.garbled {a garbled submission: script error, 0} -body {
     set f [::gravik::util::writefile [file join $::ckdir garbled.tcl] "box values 0um 0um 1um 1um\npaint \[metal1\n"]
     lassign [check $f garbled -only {sandbox rebuild}] code t
