@@ -79,7 +79,8 @@ point from an `nfet_01v8_lvt` (W 0.84) against a `pfet_01v8_hvt` (W 0.42).
   command is refused: `exec`, `open`, `source`, `load`, `interp`, `rename`,
   `namespace`, `info`, `uplevel`, `save`, `gds`, `quit` and the rest. So
   are `dict for`, `string match` or `lsearch` with more than two `*`,
-  `lsearch -regexp`, and `format` widths over 999.
+  `lsearch -regexp`, and `format` widths over 999. Options of `lsearch`
+  and `string is` must be written out in full (`-exact`, not `-ex`).
 - The run is limited by a count of commands, with every loop iteration
   counted. An endless loop, or a recursion over 200 levels deep, stops the
   script with a message that gives its line.
