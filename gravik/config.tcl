@@ -85,6 +85,10 @@ set ::gravik::cfg [dict create \
         high_pct 70.0 \
         load_ff 5.0 \
     ] \
+    lab [dict create \
+        command_limit 1000000 \
+        recursion_limit 200 \
+    ] \
     lvs [dict create \
         w_tolerance_pct 1.0 \
         l_tolerance_pct 1.0 \

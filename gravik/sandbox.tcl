@@ -137,6 +137,8 @@ namespace eval ::gravik::sandbox {
     proc run {script_file args} {
         variable default_recursion
         variable state
+        if {[namespace which -command ::gravik::cfg] ne ""
+                && ![catch {::gravik::cfg lab recursion_limit} v]} { set default_recursion $v }
         set opts [dict create -limit [limit] -magic "" -recursion $default_recursion]
         if {[llength $args] == 1} { set args [list -limit [lindex $args 0]] }
         foreach {k v} $args {

@@ -129,6 +129,13 @@ cases and with Dis high, on the extracted netlist at both Liberty corners.
 | `function.high_pct` | 70.0 | % of VDD | F above this reads 1; between the two it is undecided, a failure |
 | `function.load_ff` | 5.0 | fF | load on F in the function bench |
 
+## Lab sandbox
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `lab.command_limit` | 1000000 | commands | a submission may run this many Tcl commands, loop iterations counted (the AND3-OR3 reference uses 2,764) |
+| `lab.recursion_limit` | 200 | levels | nesting depth of the sandbox |
+
 ## LVS
 
 | key | value | unit | meaning |
