@@ -66,6 +66,17 @@ test margin-1.2 {the transient check: formula vs peak victim levels, settled lev
     dict get $t pass
 } -result 1
 
+test margin-1.3 {a table without the netlist of one RC style is an error} -body {
+    ::gravik::margin::table $cell [dict remove [dict get [ref_build] netlists] lrlc] [rundir nolrlc]
+} -returnCodes error -match glob -result {*no netlist for RC style lrlc*}
+
+test margin-1.4 {a garbled netlist (Vi's devices cut off) is an error, not a margin} -body {
+    set t [::gravik::util::readfile [dict get [ref_build] netlists nom]]
+    set t [regsub -all -line {^X.*$} $t ""]
+    set f [::gravik::util::writefile [file join [rundir garbled] g.spice] $t]
+    ::gravik::margin::simulate $f $cell tt 27 1.8 [rundir garbled_sim]
+} -returnCodes error -match glob -result {*ngspice reported errors*}
+
 # planted tables: one row fails just past the limit while the rest pass,
 # once with V(k) too low and once with V(k-1) too high
 proc row {rc p t fo vk vk1 vtrip} {
