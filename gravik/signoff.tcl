@@ -60,7 +60,8 @@ namespace eval ::gravik::signoff {
 
     proc lvs {b cell schematic rundir} {
         set r [::gravik::lvs::run [dict get $b lvs_netlist] $schematic $cell [file join $rundir lvs]]
-        return [dict create pass [dict get $r pass] detail [join [dict get $r reasons] "; "] report [dict get $r report]]
+        set detail [expr {[dict get $r pass] ? "Circuits match uniquely., no property error, spec port order" : [join [dict get $r reasons] "; "]}]
+        return [dict create pass [dict get $r pass] detail $detail report [dict get $r report]]
     }
 
     proc margin {b cell rundir} {
@@ -73,29 +74,25 @@ namespace eval ::gravik::signoff {
         return [dict create pass $ok detail $detail rows $rows]
     }
 
-    proc drc_magic {b cell rundir} {
+    # DRC of the cell in the arrangements beside taps and hs cells, by
+    # Magic drc(full) (tool magic) or the KLayout deck (tool klayout).
+    proc drc {tool b cell rundir} {
         set arr [::gravik::drc::arrays [dict get $b gds] $cell [file join $rundir arrays]]
         set pass 1; set detail {}
         foreach what {taps array} {
-            set r [::gravik::drc::magic_full [dict get $arr $what gds] [dict get $arr $what top] \
-                       [file join $rundir drc_magic_$what]]
+            set args [list [dict get $arr $what gds] [dict get $arr $what top] [file join $rundir drc_${tool}_$what]]
+            switch -- $tool {
+                magic   { set r [::gravik::drc::magic_full {*}$args]; set why [dict get $r why] }
+                klayout { set r [::gravik::drc::klayout {*}$args]; set why [dict get $r rules] }
+                default { error "gravik: no DRC tool $tool" }
+            }
             if {[dict get $r count] != 0} { set pass 0 }
-            lappend detail "$what: [dict get $r count] [dict get $r why]"
+            lappend detail "$what: [dict get $r count] $why"
         }
         return [dict create pass $pass detail [join $detail "; "]]
     }
-
-    proc drc_klayout {b cell rundir} {
-        set arr [::gravik::drc::arrays [dict get $b gds] $cell [file join $rundir arrays]]
-        set pass 1; set detail {}
-        foreach what {taps array} {
-            set r [::gravik::drc::klayout [dict get $arr $what gds] [dict get $arr $what top] \
-                       [file join $rundir drc_klayout_$what]]
-            if {[dict get $r count] != 0} { set pass 0 }
-            lappend detail "$what: [dict get $r count] [dict get $r rules]"
-        }
-        return [dict create pass $pass detail [join $detail "; "]]
-    }
+    proc drc_magic {b cell rundir} { drc magic $b $cell $rundir }
+    proc drc_klayout {b cell rundir} { drc klayout $b $cell $rundir }
 
     proc xor {b cell rundir} {
         set r [::gravik::xor::unique [dict get $b gds] $cell [file join $rundir xor]]

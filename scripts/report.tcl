@@ -22,7 +22,7 @@ foreach {kind title} {
     }
     set t [::gravik::util::readfile $f]
     puts $t
-    if {$kind eq "faults" && [regexp -line {\tMISSED\t} $t]} { set bad 1; puts "a fault was missed" }
+    if {$kind eq "faults" && [regexp -line {\t(MISSED|FAILED, unexpected)\t} $t]} { set bad 1; puts "a fault row is not as it must be" }
 }
 puts "==== Unmet list (docs/unmet.md): every figure not yet met and every item of the roadmap not yet built"
 set rows [::gravik::unmet::rows]

@@ -20,7 +20,7 @@ test fault-1.1 {a coupling finger shortened until the margin closes: the margin 
 test fault-1.2 {... and LVS still passes it: netgen sees the fingers as wires (the trap)} -body {
     if {![info exists ::FS]} { error "the faulty cell was not built" }
     set r [::gravik::signoff::lvs $::FS $cell [schematic] [rundir finger_shortened]]
-    rec finger_shortened "LVS (must pass)" [dict get $r pass] "LVS passed: [dict get $r pass]"
+    ::gravik::signoff::record faults "finger_shortened\tLVS (must still pass: the trap)\t[expr {[dict get $r pass] ? "passes, as netgen sees the fingers as wires" : "FAILED, unexpected"}]\t[dict get $r detail]"
     dict get $r pass
 } -result 1
 
