@@ -180,7 +180,7 @@ proc ::gravik::function::deck {netlist corner_name rundir} {
         [::gravik::sim::model_line [dict get $c process]] \
         ".include $probe" \
         ".temp [dict get $c temp]" \
-        ".option tnom=27" \
+        ".option tnom=27 method=gear" \
         "Vvpwr vpwr 0 [fmt $vdd]" \
         "Vvdrv vdrv 0 [fmt $vdd]"
     foreach p {A B C Ct Dis} {
