@@ -828,7 +828,7 @@ proc ::gravik::liberty::power_group {rel {when {}}} {
 
 # ---------------------------------------------------------------- re-simulation
 
-# Run a hand-written bench: placeholders @MODELS@ (.lib line), @NETLIST@,
+# Run a separately written bench: placeholders @MODELS@ (.lib line), @NETLIST@,
 # @TEMP@, @VDD@, @VD@ (delay threshold), @VL@ @VH@ (slew thresholds) are
 # filled from the corner and config. Returns the measures.
 proc ::gravik::liberty::resim {bench corner_name netlist dir {extra {}}} {

@@ -1,5 +1,5 @@
 # LVS step: netgen compares the layout's extracted netlist with the
-# hand-written schematic, using the kit's netgen setup (read where it lies).
+# separately written schematic, using the kit's netgen setup (read where it lies).
 # Netgen exits 0 whatever happens, so the verdict is read from its report:
 # a pass needs "Circuits match uniquely.", no property error and no
 # placeholder (empty) cell. Netgen matches pins by name and passes a

@@ -2,7 +2,7 @@
 # Writes tests/cases/liberty/halve_delay.patch: a deliberate test bug that
 # halves one delay of the committed tt Liberty (cell_rise of A -> F, when
 # Ct&!B&!C, at input transition 0.1 ns, load 0.005 pF: the point of the
-# hand-written bench tests/cases/liberty/resim_A_rise.sp). Rerun after the
+# separately written bench tests/cases/liberty/resim_A_rise.sp). Rerun after the
 # Liberty files are regenerated. Usage: tclsh scripts/liberty_halve_patch.tcl
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require gravik

@@ -1,5 +1,5 @@
 * gravik__and3or3_1: polymorphic AND3-OR3 crosstalk gate (Ct=0: AND3, Ct=1: OR3)
-* Hand-written schematic for LVS; written from the circuit of the
+* Schematic for LVS, written from the circuit of the
 * polymorphic-gate paper (section III, the AND3-OR3 gate), not from the layout.
 * The coupling capacitors A,B,C,Ct -> Vi are drawn metal: LVS sees the aggressor
 * pins as nets without devices, and the coupling is judged from extraction.

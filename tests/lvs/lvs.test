@@ -1,4 +1,4 @@
-# LVS gate: netgen against the hand-written schematic, verdict from the
+# LVS gate: netgen against the separately written schematic, verdict from the
 # report, port order against the specification.
 source [file join [file dirname [info script]] .. testutil.tcl]
 set cell gravik__and3or3_1

@@ -41,7 +41,7 @@ it, when a tool is missing.
 
 - `labs/and3or3/`: the polymorphic AND3-OR3 lab: `reference.tcl` (the
   reference cell gravik__and3or3_1), `stub.tcl`, `check.tcl`, the
-  hand-written schematic `gravik__and3or3_1.spice`, the Verilog model and
+  separately written schematic `gravik__and3or3_1.spice`, the Verilog model and
   the handout.
 - `gravik/`: one Tcl package, one file per sign-off step (config, template,
   drc, lvs, extract, margin, sim, function, liberty, lef, xor, block,
