@@ -24,3 +24,4 @@ a row. Each row: | item | kind | status and reason |.
 | Liberty: internal power of the input pins (energy when an input switches and F does not) | view | not characterized; the Liberty has rise_power/fall_power on the arcs only |
 | LEF: aggressor pins A, B, C, Ct usable by the router as written | view | the pins' PORT geometry is the whole met1/met2 finger comb; the block flow routes them through a routing abstract written at run time (gravik/block.tcl, routing_lef) |
 | Victim margin at fanout 4 | figure (reported, no limit set) | -82 to -6 mV at every corner: one threshold inverter per victim |
+| gravik__and3or3_1 area below its CMOS equivalent | figure (no limit set) | 36.76 um2 against 33.57 um2 for sky130_fd_sc_hs__and3_1 + or3_1 + mux2_1 (docs/reports/kit_comparison.md): the coupling field lies beside the devices, not over them |
