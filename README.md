@@ -74,5 +74,12 @@ specification's 100 mV. At fanout 4 the margin is negative at every corner
 
 ## CI time
 
-`.ci/run` on a clean clone: see the closing section of this file for the
-measured time.
+Measured on this project's machine on 2026-12-17, `bash .ci/run` with
+`HOME` set to an empty folder, each on a fresh clone of commit a628e82:
+
+- 380 s on all 8 cores (380 passed, 0 failed);
+- 376 s with the run held to 2 cores by `taskset -c 0,1` (380 passed,
+  0 failed): the test files run one after another, so two cores suffice.
+
+The issue's bound is 60 minutes; the routed block's flow takes about a
+minute of that.
