@@ -81,5 +81,5 @@ Measured on this project's machine on 2026-12-17, `bash .ci/run` with
 - 376 s with the run held to 2 cores by `taskset -c 0,1` (380 passed,
   0 failed): the test files run one after another, so two cores suffice.
 
-The issue's bound is 60 minutes; the routed block's flow takes about a
-minute of that.
+The specification's bound for a CI run is 60 minutes; the routed block's
+flow takes about a minute of the run.

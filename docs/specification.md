@@ -154,3 +154,9 @@ cases and with Dis high, on the extracted netlist at both Liberty corners.
 | `block.derate_late` | 1.05 | - | set_timing_derate -late |
 | `block.max_transition_ns` | 1.5 | ns | set_max_transition on the design |
 | `block.max_capacitance_pf` | 0.1 | pF | set_max_capacitance on the design |
+
+## CI
+
+A CI run (`bash .ci/run` on a fresh clone, with an empty `HOME`) finishes
+within 60 minutes on the project's machine; README.md gives the measured
+time and the run that gave it. This is measured, never a timed test.
