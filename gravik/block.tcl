@@ -22,21 +22,10 @@ namespace eval ::gravik::block {
 # Run a Python script with $PYTHON_EXE (KLayout's module); returns stdout.
 # A non-zero exit is an error carrying stderr.
 proc ::gravik::block::py {script args} {
-    if {![info exists ::env(PYTHON_EXE)]} { error "gravik: PYTHON_EXE is not set" }
-    if {![file isfile $script]} { error "gravik: no script $script" }
-    lassign [chan pipe] er ew
-    set rc [catch {exec -ignorestderr $::env(PYTHON_EXE) $script {*}$args 2>@ $ew} out]
-    close $ew
-    set err [read $er]; close $er
-    if {$rc} { error "gravik: [file tail $script] failed: $out\n$err" }
-    return $out
+    return [::gravik::util::python $script {*}$args]
 }
 
-proc ::gravik::block::need_gds {gds} {
-    if {![file isfile $gds]} { error "gravik: no GDS file $gds" }
-    if {[file size $gds] == 0} { error "gravik: GDS file $gds is empty" }
-    return [file normalize $gds]
-}
+proc ::gravik::block::need_gds {gds} { return [::gravik::drc::need_gds $gds] }
 
 proc ::gravik::block::src_dir {} { return [file join $::gravik::root block] }
 

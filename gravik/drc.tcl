@@ -14,18 +14,7 @@ namespace eval ::gravik::drc {
     # its stdout. A non-zero exit is an error carrying its stderr.
     proc python {script args} {
         variable scripts
-        if {![info exists ::env(PYTHON_EXE)]} { error "gravik: PYTHON_EXE is not set" }
-        set py $::env(PYTHON_EXE)
-        if {![file executable $py]} { error "gravik: PYTHON_EXE $py is not executable" }
-        set sf [file join $scripts $script]
-        if {![file exists $sf]} { error "gravik: no script $sf" }
-        # stderr apart from stdout, so that a warning is never read as output
-        lassign [chan pipe] er ew
-        set rc [catch {exec -ignorestderr $py $sf {*}$args 2>@ $ew} out]
-        close $ew
-        set err [read $er]; close $er
-        if {$rc} { error "gravik: $script failed: $out\n$err" }
-        return $out
+        return [::gravik::util::python [file join $scripts $script] {*}$args]
     }
 
     proc need_gds {gds} {

@@ -10,7 +10,11 @@ namespace eval ::gravik::signoff {
     proc build {script cell rundir} {
         set rundir [file normalize $rundir]
         set d [::gravik::template::build $script $cell [file join $rundir cell]]
-        set gds [file join $d $cell.gds]
+        return [extracted [file join $d $cell.gds] $cell $rundir]
+    }
+
+    # Extract a built cell's GDS into $rundir/extract: the same dict as build.
+    proc extracted {gds cell rundir} {
         set ed [file join $rundir extract]
         set lvs [::gravik::extract::lvs_netlist $gds $cell $ed]
         set nls [dict create]

@@ -49,6 +49,22 @@ namespace eval ::gravik::util {
         return $text
     }
 
+    # Run the Python script at $path with $PYTHON_EXE (KLayout's Python
+    # module); returns its stdout. stderr is kept apart, so that a warning
+    # is never read as output; a non-zero exit is an error carrying it.
+    proc python {path args} {
+        if {![info exists ::env(PYTHON_EXE)]} { error "gravik: PYTHON_EXE is not set" }
+        set py $::env(PYTHON_EXE)
+        if {![file executable $py]} { error "gravik: PYTHON_EXE $py is not executable" }
+        if {![file isfile $path]} { error "gravik: no script $path" }
+        lassign [chan pipe] er ew
+        set rc [catch {exec -ignorestderr $py $path {*}$args 2>@ $ew} out]
+        close $ew
+        set err [read $er]; close $er
+        if {$rc} { error "gravik: [file tail $path] failed: $out\n$err" }
+        return $out
+    }
+
     proc readfile {f} {
         set fh [open $f]; set t [read $fh]; close $fh; return $t
     }

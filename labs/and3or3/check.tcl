@@ -193,19 +193,13 @@ namespace eval ::check {
             set built [dict create error "the cell was not built"]
             error [dict get $built error]
         }
-        set cell [dict get $ctx cell]
-        set ed [file join [dict get $ctx out] extract]
         if {[catch {
-            set lvs [::gravik::extract::lvs_netlist [dict get $ctx gds] $cell $ed]
-            set nls [dict create]
-            foreach rc [::gravik::cfg margin rc_styles] {
-                dict set nls $rc [::gravik::extract::rc_netlist [dict get $ctx gds] $cell $rc $ed]
-            }
-        } msg]} {
-            set built [dict create error "extraction failed: [lindex [split $msg \n] 0]"]
+            ::gravik::signoff::extracted [dict get $ctx gds] [dict get $ctx cell] [dict get $ctx out]
+        } b]} {
+            set built [dict create error "extraction failed: [lindex [split $b \n] 0]"]
             error [dict get $built error]
         }
-        set built [dict create gds [dict get $ctx gds] lvs_netlist $lvs netlists $nls dir [dict get $ctx out]]
+        set built $b
         return $built
     }
 
