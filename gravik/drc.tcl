@@ -226,6 +226,19 @@ namespace eval ::gravik::drc {
         return [dict create count $total rules $rules groups $gcount categories $ncat seconds $secs report $report]
     }
 
+    # Cell $cell of $gds, with the cells below it, written alone to $out
+    # (a library's GDS read once; every tool then reads the small file).
+    proc cell_gds {gds cell out} {
+        set gds [need_gds $gds]
+        file mkdir [file dirname $out]
+        file delete $out
+        set r [python klayout_drc_count.py copy $gds $cell [file normalize $out]]
+        if {![regexp "^copied [string map {. \\.} $cell] \[0-9\]+$" $r] || ![file exists $out]} {
+            error "gravik: no GDS of $cell written to $out: $r"
+        }
+        return [file normalize $out]
+    }
+
     # Copy a GDS from the OpenROAD flow, whose pins are on datatype 16
     # only, adding those pin shapes on drawing datatype 20 (li1..met5), for
     # KLayout DRC of a block. Returns the written path.
@@ -237,21 +250,37 @@ namespace eval ::gravik::drc {
         return $out
     }
 
-    # Test arrangements of cell $cell from $gds beside sky130_fd_sc_hs cells
-    # (scripts/abut.py). Returns {taps {gds PATH top NAME} array {gds PATH top NAME}}.
-    proc arrays {gds cell rundir} {
-        set gds [need_gds $gds]
-        file mkdir $rundir
+    # The row that our cells abut: the template's (the hs cells of the
+    # platform's GDS). A row: {gds PATH site_width UM row_height UM tap CELL
+    # beside {CELL ...}}.
+    proc hs_row {} {
         # beside the cell in the array: an inverter, a buffer and the
         # smallest fill cell of the configuration
         set fill [lindex [lsort -command {apply {{a b} {
             expr {[regexp -inline {[0-9]+$} $a] - [regexp -inline {[0-9]+$} $b]}
         }}} [::gravik::cfg template fill_cells]] 0]
+        return [dict create gds [::gravik::util::hs_gds] \
+                    site_width [::gravik::cfg template site_width] \
+                    row_height [::gravik::cfg template row_height] \
+                    tap [::gravik::cfg template tap_cell] \
+                    beside [list sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__buf_2 $fill]]
+    }
+
+    # Test arrangements of cell $cell from $gds beside the cells of a row
+    # (scripts/abut.py): default the template's hs row ([hs_row]).
+    # Returns {taps {gds PATH top NAME} array {gds PATH top NAME}}.
+    proc arrays {gds cell rundir {row ""}} {
+        set gds [need_gds $gds]
+        if {$row eq ""} { set row [hs_row] }
+        foreach k {gds site_width row_height tap beside} {
+            if {![dict exists $row $k]} { error "gravik: the row has no '$k'" }
+        }
+        file mkdir $rundir
         set out [python abut.py --gds $gds --cell $cell --out-dir [file normalize $rundir] \
-                    --hs-gds [::gravik::util::hs_gds] \
-                    --site [::gravik::cfg template site_width] --row [::gravik::cfg template row_height] \
-                    --tap [::gravik::cfg template tap_cell] \
-                    --beside sky130_fd_sc_hs__inv_1,sky130_fd_sc_hs__buf_2,$fill]
+                    --hs-gds [dict get $row gds] \
+                    --site [dict get $row site_width] --row [dict get $row row_height] \
+                    --tap [dict get $row tap] \
+                    --beside [join [dict get $row beside] ,]]
         set res [dict create]
         foreach line [split $out \n] {
             if {[regexp {^written (\S+) (\S+) (\S+)$} $line -> what path top]} {

@@ -2,28 +2,64 @@
 # and with parasitic capacitance at the three RC styles for the margin,
 # function and Liberty steps.  Coupling capacitors are kept at any size
 # (ext2spice cthresh 0, set after ext2spice lvs, which would reset it).
+#
+# Port order: a GDS carries labels but no port order. Our cells' scripts
+# write their port labels in the specification's order, and Magic numbers
+# the ports as it reads them. A cell that comes only as GDS (the kit's
+# cells) takes its port order from a SPICE file's .subckt line, read by
+# Magic's readspice before extraction (portsrc); a portsrc that does not
+# name the cell is an error.
 namespace eval ::gravik::extract {
     namespace export lvs_netlist rc_netlist read_caps
 
-    # Netlist for LVS (no parasitics). gds: the cell's GDS. Returns the path.
-    proc lvs_netlist {gds cell rundir} {
-        if {![file exists $gds]} { error "gravik: no GDS $gds" }
-        file mkdir $rundir
-        set out [file join [file normalize $rundir] $cell.lvs.spice]
-        file delete -force $out
-        set log [::gravik::util::magic $rundir [string map [list @GDS@ [file normalize $gds] @CELL@ $cell @OUT@ $out] {
+    # The Magic lines that read $gds, load $cell (or say it is missing) and,
+    # with a portsrc, annotate the port order from it.
+    proc load_script {gds cell portsrc} {
+        set s [string map [list @GDS@ [list [file normalize $gds]] @CELL@ [list $cell]] {
             gds read @GDS@
             if {[lsearch [cellname list allcells] @CELL@] < 0} { puts "GRAVIK-NOCELL"; quit -noprompt }
             load @CELL@
             select top cell
+        }]
+        if {$portsrc ne ""} {
+            if {![file isfile $portsrc]} { error "gravik: no port-order file $portsrc" }
+            append s "readspice [list [file normalize $portsrc]]
+"
+            append s {set i [port first]; set po {}; while {$i >= 0} { lappend po [port $i name]; set i [port $i next] }; puts "GRAVIK-PORTS $po"} \n
+        }
+        return $s
+    }
+
+    # Errors in Magic's log of an extraction: the GDS read with errors (Magic
+    # goes on after a bad record, so its cells may be cut), a missing cell,
+    # a port-order file that did not name the cell.
+    proc check_log {log gds cell portsrc} {
+        if {[string match *GRAVIK-NOCELL* $log]} { error "gravik: cell $cell is not in $gds" }
+        foreach line [split $log \n] {
+            if {[regexp {^Error while reading|Unexpected EOF|^CIF file read error} $line]} {
+                error "gravik: Magic could not read $gds: $line"
+            }
+        }
+        if {$portsrc ne "" && ![regexp -line "^Annotating cell [string map {. \\.} $cell]\$" $log]} {
+            error "gravik: the port-order file $portsrc does not annotate cell $cell"
+        }
+    }
+
+    # Netlist for LVS (no parasitics). gds: the cell's GDS. Returns the path.
+    proc lvs_netlist {gds cell rundir {portsrc ""}} {
+        if {![file exists $gds]} { error "gravik: no GDS $gds" }
+        file mkdir $rundir
+        set out [file join [file normalize $rundir] $cell.lvs.spice]
+        file delete -force $out
+        set log [::gravik::util::magic $rundir "[load_script $gds $cell $portsrc][string map [list @OUT@ [list $out]] {
             extract style ngspice()
             extract do local
             extract all
             ext2spice lvs
             ext2spice -o @OUT@
             puts "GRAVIK-EXTRACTED"
-        }] extract_lvs.log]
-        if {[string match *GRAVIK-NOCELL* $log]} { error "gravik: cell $cell is not in $gds" }
+        }]" extract_lvs.log]
+        check_log $log $gds $cell $portsrc
         if {![file exists $out] || ![string match *GRAVIK-EXTRACTED* $log]} {
             error "gravik: LVS extraction of $cell wrote no netlist"
         }
@@ -31,7 +67,7 @@ namespace eval ::gravik::extract {
     }
 
     # Netlist with parasitic capacitors for RC style $rc (nom, hrhc, lrlc).
-    proc rc_netlist {gds cell rc rundir} {
+    proc rc_netlist {gds cell rc rundir {portsrc ""}} {
         if {![file exists $gds]} { error "gravik: no GDS $gds" }
         set styles [::gravik::cfg rc_styles]
         if {![dict exists $styles $rc]} { error "gravik: unknown RC style '$rc'" }
@@ -40,11 +76,7 @@ namespace eval ::gravik::extract {
         file mkdir $dir
         set out [file join $dir $cell.spice]
         file delete -force $out
-        set log [::gravik::util::magic $dir [string map [list @GDS@ [file normalize $gds] @CELL@ $cell @OUT@ $out @STYLE@ $style] {
-            gds read @GDS@
-            if {[lsearch [cellname list allcells] @CELL@] < 0} { puts "GRAVIK-NOCELL"; quit -noprompt }
-            load @CELL@
-            select top cell
+        set log [::gravik::util::magic $dir "[load_script $gds $cell $portsrc][string map [list @OUT@ [list $out] @STYLE@ $style] {
             extract style @STYLE@
             puts "GRAVIK-STYLE [extract style]"
             extract do local
@@ -55,8 +87,8 @@ namespace eval ::gravik::extract {
             ext2spice cthresh 0
             ext2spice -o @OUT@
             puts "GRAVIK-EXTRACTED"
-        }] extract_$rc.log]
-        if {[string match *GRAVIK-NOCELL* $log]} { error "gravik: cell $cell is not in $gds" }
+        }]" extract_$rc.log]
+        check_log $log $gds $cell $portsrc
         if {![file exists $out] || ![string match *GRAVIK-EXTRACTED* $log]} {
             error "gravik: RC extraction ($rc) of $cell wrote no netlist"
         }

@@ -14,14 +14,55 @@ namespace eval ::gravik::signoff {
     }
 
     # Extract a built cell's GDS into $rundir/extract: the same dict as build.
-    proc extracted {gds cell rundir} {
+    # portsrc: a SPICE file whose .subckt line gives the port order of a
+    # cell that comes only as GDS (gravik/extract.tcl).
+    proc extracted {gds cell rundir {portsrc ""}} {
         set ed [file join $rundir extract]
-        set lvs [::gravik::extract::lvs_netlist $gds $cell $ed]
+        set lvs [::gravik::extract::lvs_netlist $gds $cell $ed $portsrc]
         set nls [dict create]
         foreach rc [::gravik::cfg margin rc_styles] {
-            dict set nls $rc [::gravik::extract::rc_netlist $gds $cell $rc $ed]
+            dict set nls $rc [::gravik::extract::rc_netlist $gds $cell $rc $ed $portsrc]
         }
         return [dict create gds $gds lvs_netlist $lvs netlists $nls dir $rundir]
+    }
+
+    # The extraction gate: the netlist for LVS and one netlist with
+    # parasitics per RC style were written (b: the dict of [extracted]);
+    # each has the .subckt of $cell with the ports $ports in that order and
+    # at least one device; each parasitic netlist's capacitors are all read,
+    # every port has a capacitance above zero, and it has the devices of
+    # the LVS netlist. Returns {pass 0|1 detail TEXT}.
+    proc extraction {b cell ports} {
+        set why {}
+        set lvs [dict get $b lvs_netlist]
+        set n [device_lines $lvs]
+        set have [::gravik::sim::subckt_ports $lvs $cell]
+        if {$have ne $ports} { lappend why "LVS netlist: ports {$have}, expected {$ports}" }
+        if {$n == 0} { lappend why "LVS netlist: no device" }
+        set parts [list "LVS netlist $n devices"]
+        foreach rc [::gravik::cfg margin rc_styles] {
+            if {![dict exists $b netlists $rc]} { error "gravik: no $rc netlist for the extraction gate" }
+            set nl [dict get $b netlists $rc]
+            set have [::gravik::sim::subckt_ports $nl $cell]
+            if {$have ne $ports} { lappend why "$rc: ports {$have}, expected {$ports}" }
+            set k [device_lines $nl]
+            if {$k != $n} { lappend why "$rc: $k devices, the LVS netlist $n" }
+            set caps [::gravik::extract::read_caps $nl]
+            set zero {}
+            foreach p $ports {
+                if {[::gravik::extract::total $caps $p] <= 0} { lappend zero $p }
+            }
+            if {[llength $zero]} { lappend why "$rc: no capacitance on {$zero}" }
+            lappend parts "$rc [llength $caps] capacitors"
+        }
+        set detail [expr {[llength $why] ? [join $why "; "] : [join $parts ", "]}]
+        return [dict create pass [expr {![llength $why]}] detail $detail]
+    }
+    # Device lines (X or M) of a netlist.
+    proc device_lines {netlist} {
+        set n 0
+        foreach l [::gravik::extract::logical_lines $netlist] { if {[regexp -nocase {^[xm]} $l]} { incr n } }
+        return $n
     }
 
     # Coupling weights at every RC style: each pin's Cc within the
@@ -62,9 +103,10 @@ namespace eval ::gravik::signoff {
         return [dict create pass $pass detail [join $parts ", "] unit $unit]
     }
 
-    proc lvs {b cell schematic rundir} {
-        set r [::gravik::lvs::run [dict get $b lvs_netlist] $schematic $cell [file join $rundir lvs]]
-        set detail [expr {[dict get $r pass] ? "Circuits match uniquely., no property error, spec port order" : [join [dict get $r reasons] "; "]}]
+    # opts: as ::gravik::lvs::run's (ports, devices).
+    proc lvs {b cell schematic rundir {opts {}}} {
+        set r [::gravik::lvs::run [dict get $b lvs_netlist] $schematic $cell [file join $rundir lvs] $opts]
+        set detail [expr {[dict get $r pass] ? "Circuits match uniquely., no property error, port order as expected, devices allowed" : [join [dict get $r reasons] "; "]}]
         return [dict create pass [dict get $r pass] detail $detail report [dict get $r report]]
     }
 
@@ -80,8 +122,10 @@ namespace eval ::gravik::signoff {
 
     # DRC of the cell in the arrangements beside taps and hs cells, by
     # Magic drc(full) (tool magic) or the KLayout deck (tool klayout).
-    proc drc {tool b cell rundir} {
-        set arr [::gravik::drc::arrays [dict get $b gds] $cell [file join $rundir arrays]]
+    # row: the library the cell abuts (::gravik::drc::arrays; default the
+    # template's hs row).
+    proc drc {tool b cell rundir {row ""}} {
+        set arr [::gravik::drc::arrays [dict get $b gds] $cell [file join $rundir arrays] $row]
         set pass 1; set detail {}
         foreach what {taps array} {
             set args [list [dict get $arr $what gds] [dict get $arr $what top] [file join $rundir drc_${tool}_$what]]
@@ -91,12 +135,12 @@ namespace eval ::gravik::signoff {
                 default { error "gravik: no DRC tool $tool" }
             }
             if {[dict get $r count] != 0} { set pass 0 }
-            lappend detail "$what: [dict get $r count] $why"
+            lappend detail [string trimright "$what: [dict get $r count] errors $why"]
         }
         return [dict create pass $pass detail [join $detail "; "]]
     }
-    proc drc_magic {b cell rundir} { drc magic $b $cell $rundir }
-    proc drc_klayout {b cell rundir} { drc klayout $b $cell $rundir }
+    proc drc_magic {b cell rundir {row ""}} { drc magic $b $cell $rundir $row }
+    proc drc_klayout {b cell rundir {row ""}} { drc klayout $b $cell $rundir $row }
 
     proc xor {b cell rundir} {
         set r [::gravik::xor::unique [dict get $b gds] $cell [file join $rundir xor]]

@@ -11,9 +11,12 @@ taps  : tap, the cell, tap, abutted on the site grid.
 array : two rows; row 2 is mirrored about x and shares the VPWR rail with
         row 1 as standard-cell rows do. Each row: tap, cell, cell, the
         --beside cells, tap.
+--hs-gds is the GDS of the row's tap and beside cells (the hs platform's by
+default; the known-good controls pass the kit's hd GDS).
 Defaults: site 0.48, row 3.33, tap sky130_fd_sc_hs__tapvpwrvgnd_1, beside
 sky130_fd_sc_hs__inv_1,sky130_fd_sc_hs__buf_2,sky130_fd_sc_hs__fill_1
-(gravik/drc.tcl passes the site, row, tap and fill from gravik/config.tcl).
+(gravik/drc.tcl passes the row: for our cells the site, row, tap and fill
+of gravik/config.tcl).
 
 The cells are copied from their GDS files into the written GDS only (under
 the build folder given by --out-dir). One line per written file goes to

@@ -14,6 +14,11 @@
       nothing in it or below it); exits 1 if the
       file is missing or cannot be read.
 
+  klayout_drc_count.py copy IN.gds CELL OUT.gds
+      Writes cell CELL of IN.gds, with every cell below it, as OUT.gds and
+      prints 'copied CELL <cells>'; exits 1 if the file cannot be read or
+      has no such cell, or the cell is empty.
+
   klayout_drc_count.py pins IN.gds OUT.gds
       Copies the pin shapes (datatype 16) of li1 and met1..met5 (67..72) to
       their drawing datatype 20, for a GDS written by the OpenROAD flow whose
@@ -82,6 +87,22 @@ def cells(path):
         print("%s %s" % ("empty" if c.bbox().empty() else "shapes", c.name))
 
 
+def copy(src, name, dst):
+    import klayout.db as kdb
+    ly = read_gds(src)
+    c = ly.cell(name)
+    if c is None:
+        fail("no cell %s in %s" % (name, src))
+    if c.bbox().empty():
+        fail("cell %s in %s is empty" % (name, src))
+    out = kdb.Layout()
+    out.dbu = ly.dbu
+    new = out.create_cell(name)
+    new.copy_tree(c)
+    out.write(dst)
+    print("copied %s %d" % (name, out.cells()))
+
+
 def pins(src, dst):
     import klayout.db as kdb
     ly = read_gds(src)
@@ -105,10 +126,12 @@ def main():
         count(sys.argv[2])
     elif len(sys.argv) == 3 and sys.argv[1] == "cells":
         cells(sys.argv[2])
+    elif len(sys.argv) == 5 and sys.argv[1] == "copy":
+        copy(sys.argv[2], sys.argv[3], sys.argv[4])
     elif len(sys.argv) == 4 and sys.argv[1] == "pins":
         pins(sys.argv[2], sys.argv[3])
     else:
-        fail("usage: count REPORT | cells IN.gds | pins IN.gds OUT.gds")
+        fail("usage: count REPORT | cells IN.gds | copy IN.gds CELL OUT.gds | pins IN.gds OUT.gds")
 
 
 if __name__ == "__main__":

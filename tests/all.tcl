@@ -2,51 +2,126 @@
 # Runs the test levels in order, as OpenRAM's regression does:
 # format, drc, lvs, extract, cells, lab, block.
 # Usage: tclsh tests/all.tcl ?level ...?   (default: every level)
+# Every test runs. A failing test counts as a failure unless docs/unmet.md
+# lists it as a listed miss (kind 'listed miss', one test named exactly);
+# a listed test that passes is reported so that its row is removed, and a
+# listed name that no test has, or a list that cannot be read, is a
+# failure. The judgement goes to build/reports/misses.txt, which
+# scripts/report.tcl prints with the unmet list.
 # Ends with the line 'N passed, N failed'; exits 1 on any failure.
 package require tcltest 2
 set here [file dirname [file normalize [info script]]]
-lappend auto_path [file dirname $here]
+set root [file dirname $here]
+lappend auto_path $root
+package require gravik
 set levels {format drc lvs extract cells lab block}
 if {[llength $argv]} { set levels $argv }
 set total 0; set passed 0; set failed 0; set skipped 0
 set failed_files {}
+set outcomes [dict create]
+set ran [dict create]
+
+# the listed misses: read first, so that a garbled list is said at once
+if {[catch {::gravik::unmet::misses} misses]} {
+    puts "the listed misses of docs/unmet.md cannot be read: $misses"
+    set list_error $misses
+    set misses [dict create]
+    incr failed
+}
+
 # every cell is built from source first (tests/drc reads build/cells)
 puts "==== build: scripts/build.tcl"
-if {[catch {exec [info nameofexecutable] [file join [file dirname $here] scripts build.tcl] >@ stdout 2>@ stderr} msg]} {
+if {[catch {exec [info nameofexecutable] [file join $root scripts build.tcl] >@ stdout 2>@ stderr} msg]} {
     puts "scripts/build.tcl failed: $msg"
     incr failed
     lappend failed_files scripts/build.tcl
 }
 foreach level $levels {
     set dir [file join $here $level]
+    if {![file isdirectory $dir]} {
+        puts "no test level '$level' (no folder $dir)"
+        incr failed
+        lappend failed_files $level
+        continue
+    }
     foreach f [lsort [glob -nocomplain -directory $dir *.test]] {
+        set fkey $level/[file tail $f]
         puts "==== level $level: [file tail $f]"
         flush stdout
         # each test file runs in its own tclsh so that one crash is one failure
-        set out [file join [file dirname $here] build tests [file rootname [file tail $f]].out]
-        file mkdir [file dirname $out]
+        set cf [file join $root build tests [file rootname [file tail $f]].counts]
+        file mkdir [file dirname $cf]
+        file delete $cf
         set rc [catch {exec [info nameofexecutable] $f -verbose e >@ stdout 2>@ stderr} msg opts]
         # tcltest prints "<file>: Total N Passed N Skipped N Failed N"; the file
-        # itself writes the same counts to build/tests/<name>.counts
-        set cf [file join [file dirname $here] build tests [file rootname [file tail $f]].counts]
+        # itself writes the same counts, and each test's outcome, to
+        # build/tests/<name>.counts (tests/testutil.tcl)
+        set counts ""; set fouts {}
         if {[file exists $cf]} {
-            set fh [open $cf]; lassign [read $fh] t p s fl; close $fh
+            set fh [open $cf]; set lines [split [read $fh] \n]; close $fh
             file delete $cf
-            incr total $t; incr passed $p; incr skipped $s; incr failed $fl
-            if {$fl > 0 || $rc} { lappend failed_files [file tail $f] }
-            if {$rc && $fl == 0} { incr failed; puts "$f exited abnormally: $msg" }
-        } else {
+            foreach line $lines {
+                if {[string trim $line] eq ""} continue
+                if {[catch {lindex $line 0} w] || $w ni {counts test}} { set counts bad; break }
+                if {$w eq "counts" && [llength $line] == 5} { set counts [lrange $line 1 end]
+                } elseif {$w eq "test" && [llength $line] == 3} { lappend fouts [lrange $line 1 end]
+                } else { set counts bad; break }
+            }
+        }
+        if {$counts eq "" || $counts eq "bad"} {
             incr failed
             lappend failed_files [file tail $f]
-            puts "$f wrote no counts (crashed?): $msg"
+            dict set ran $fkey crashed
+            puts "$f wrote no readable counts (crashed?): $msg"
+            continue
         }
+        dict set ran $fkey done
+        lassign $counts t p s fl
+        incr total $t; incr passed $p; incr skipped $s
+        # the outcomes the wrapper noted must add up to tcltest's own counts
+        set np 0; set nf 0; set ns 0
+        foreach o $fouts {
+            lassign $o name out
+            switch -- $out {
+                pass { incr np } fail { incr nf } skip { incr ns }
+                default {
+                    puts "$f: test $name has outcome '$out', not one of pass, fail, skip"
+                    incr failed
+                }
+            }
+            dict lappend outcomes "$fkey $name" $out
+        }
+        if {$np != $p || $nf != $fl || $ns != $s} {
+            puts "$f: the noted outcomes ($np passed, $nf failed, $ns skipped) differ from tcltest's ($p, $fl, $s)"
+            incr failed
+        }
+        # failures are counted below, against the listed misses
+        set listed_here 0
+        foreach o $fouts {
+            lassign $o name out
+            if {$out eq "fail" && [dict exists $misses "$fkey $name"]} { incr listed_here }
+        }
+        if {$fl > $listed_here || $rc} { lappend failed_files [file tail $f] }
+        if {$rc} { incr failed; puts "$f exited abnormally: $msg" }
     }
 }
+# the failures against the listed misses
+set j [::gravik::unmet::judge $misses $outcomes $ran [list apply {{root k} {
+    file isfile [file join $root tests $k]
+}} $root]]
+incr failed [dict get $j failed]
 if {$skipped > 0} {
-    # nothing may be skipped silently: a skip is a failure here
+    # nothing may be skipped silently: a skip is a failure (counted above)
     puts "skipped tests count as failures: $skipped"
-    incr failed $skipped
 }
+set rep [file join [::gravik::build_dir reports] misses.txt]
+set fh [open $rep w]
+puts $fh "listed\t[dict size $misses]"
+if {[info exists list_error]} { puts $fh "LIST UNREADABLE\t-\t$list_error" }
+foreach r [dict get $j rows] { puts $fh $r }
+close $fh
+puts "listed misses: [dict size $misses] listed; [dict get $j listed_failing] failed as listed (not counted as failures); [dict get $j listed_passing] passed (remove their rows)"
+foreach r [dict get $j rows] { puts "  [string map {\t { | }} $r]" }
 if {[llength $failed_files]} { puts "failing files: $failed_files" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

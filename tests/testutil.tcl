@@ -1,5 +1,7 @@
 # Sourced by every *.test file: loads tcltest and the gravik package and
-# writes this file's counts for tests/all.tcl when the file ends.
+# writes this file's counts, and each test's outcome, for tests/all.tcl
+# when the file ends. tests/all.tcl judges the outcomes against the listed
+# misses of docs/unmet.md.
 package require tcltest 2
 namespace import ::tcltest::*
 set ::testdir [file dirname [file normalize [info script]]]
@@ -7,6 +9,25 @@ set ::repo [file dirname $::testdir]
 lappend auto_path $::repo
 package require gravik
 configure {*}$argv
+
+# Every test goes through this wrapper, which notes its outcome (pass,
+# fail, skip) from tcltest's own counts before and after it ran.
+rename ::test {}
+set ::gravik_outcomes {}
+proc ::test {name args} {
+    set before [lmap k {Passed Failed Skipped} {set ::tcltest::numTests($k)}]
+    set code [catch {uplevel 1 [list ::tcltest::test $name {*}$args]} res opts]
+    set after [lmap k {Passed Failed Skipped} {set ::tcltest::numTests($k)}]
+    set outcome ""
+    foreach k {pass fail skip} b $before a $after {
+        if {$a == $b + 1} { lappend outcome $k } elseif {$a != $b} { lappend outcome "count $k $b->$a" }
+    }
+    # a call that counted nothing, or more than one thing, is written as it
+    # is: tests/all.tcl refuses any outcome but pass, fail and skip
+    if {$outcome eq ""} { set outcome none }
+    lappend ::gravik_outcomes [list $name [join $outcome +]]
+    return -options $opts $res
+}
 proc ::gravik_test_done {} {
     set t $::tcltest::numTests(Total)
     set p $::tcltest::numTests(Passed)
@@ -15,7 +36,9 @@ proc ::gravik_test_done {} {
     set d [file join $::repo build tests]
     file mkdir $d
     set fh [open [file join $d [file rootname [file tail [info script]]].counts] w]
-    puts $fh "$t $p $s $f"; close $fh
+    puts $fh [list counts $t $p $s $f]
+    foreach o $::gravik_outcomes { puts $fh [list test {*}$o] }
+    close $fh
 }
 
 # The reference cell of the AND3-OR3 lab, built and extracted once per test

@@ -6,6 +6,12 @@ set cell gravik__and3or3_1
 proc rundir {n} { file join $::repo build tests margin $n }
 set W {A 1 B 1 C 1 Ct 2}
 
+test extract-1.1 {the reference's extraction: the LVS netlist and one per RC style, ports in the specification's order} -body {
+    set r [::gravik::signoff::extraction [ref_build] $cell [::gravik::cfg ports $cell]]
+    gate_record "3 extraction (Magic)" [dict get $r pass] [dict get $r detail]
+    list [dict get $r pass] [dict get $r detail]
+} -match glob -result {1 {LVS netlist * devices, nom * capacitors, hrhc * capacitors, lrlc * capacitors}}
+
 test weights-1.1 {the reference's weights are 1:1:1:2 within the tolerance at every RC style} -body {
     set r [::gravik::signoff::weights $cell [dict get [ref_build] netlists]]
     puts [dict get $r detail]

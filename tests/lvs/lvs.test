@@ -8,7 +8,7 @@ test lvs-1.1 {the reference cell matches its schematic} -body {
     set r [::gravik::signoff::lvs [ref_build] $cell [schematic] [rundir ref]]
     gate_record "3 LVS (netgen)" [dict get $r pass] [dict get $r detail]
     list [dict get $r pass] [dict get $r detail]
-} -result {1 {Circuits match uniquely., no property error, spec port order}}
+} -result {1 {Circuits match uniquely., no property error, port order as expected, devices allowed}}
 
 test lvs-1.2 {the extracted and the schematic port orders equal the specification's} -body {
     list [::gravik::lvs::port_order [dict get [ref_build] lvs_netlist] $cell] \

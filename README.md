@@ -26,9 +26,45 @@ The tests (the command that `.ci/run` calls):
 
 `tests/all.tcl` builds the cells, then runs the levels format, drc, lvs,
 extract, cells, lab and block in order (`tclsh tests/all.tcl lvs` runs one
-level) and ends with the line 'N passed, N failed'. `bash .ci/run` runs the
-same and prints the reports: the gate results, the margin table, the fault
-table, the block's DRC and LVS, the lab score and the unmet list.
+level) and ends with the line 'N passed, N failed'. Every test runs; a
+failing test that `docs/unmet.md` lists as a listed miss (one test named
+exactly, with its reason) is printed and does not count as a failure, and
+a listed test that passes is reported so that its row is removed
+(`docs/unmet.md`, "Listed misses"). `bash .ci/run` runs the same and prints
+the reports: the gate results, the margin table, the fault table, the
+block's DRC and LVS, the known-good table, the lab score, the unmet list
+and the listed misses with this run's result for each.
+
+## Known-good controls
+
+The gates also run on cells whose sign-off is known: the kit's
+sky130_fd_sc_hd inv_1, nand2_1, dlxtp_1 (a latch) and mux2_1
+(`tests/cases/known_good/controls.tcl`), each copied from the kit's GDS:
+both DRC tools beside the hd taps and in a two-row array
+(`tests/drc/known_good_drc.test`), Magic's extraction for LVS and at the
+three RC styles (`tests/extract/known_good_extract.test`), and LVS against
+the kit's CDL (`tests/lvs/known_good_lvs.test`). Every gate must pass them;
+one that fails a kit cell is a defect of the gate, and stands on the unmet
+list with the rule and the cell until it is mended. Two such defects were
+found by these controls and mended in the gates, not in the controls:
+
+- the LVS verdict took any device outside the specification's list for a
+  missing cell, so the kit's latch (special_nfet_01v8) failed. The verdict
+  now accepts the devices that the kit's netgen setup lists, and the LVS
+  gate judges the devices a cell may use as a term of its own (for our
+  cells the specification's list, as before; for the kit's cells the kit
+  setup's);
+- a GDS carries no port order, so Magic's extraction of a kit cell gave
+  its ports in label order and the port-order term failed. A cell that
+  comes only as GDS now takes its port order from its CDL through Magic's
+  `readspice` before extraction; our cells' scripts write their labels in
+  the specification's order, as before.
+
+The CDL names devices by their short model names; the LVS gate reads it
+through `::gravik::lvs::kit_schematic`, which writes each M line as an X
+line of the kit's device with its W and L. The gate still fails each
+control with one device W just past the tolerance and with two ports
+swapped in its CDL's .subckt line.
 
 The machine needs the EDA tools of this project's machine image on PATH
 (Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, ngspice,

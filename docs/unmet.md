@@ -1,9 +1,37 @@
 # Unmet list
 
-One list of every figure not yet met and every lab, cell, row, fault and
-check of the roadmap not yet built. CI prints it (`scripts/report.tcl`). It
-is empty only when all are built and met; no release is cut while it holds
-a row. Each row: | item | kind | status and reason |.
+One list of every figure not yet met, every lab, cell, row, fault and
+check of the roadmap not yet built, and every listed miss. CI prints it
+(`scripts/report.tcl`). It is empty only when all are built and met; no
+release is cut while it holds a row. Each row: | item | kind | status and
+reason |.
+
+## Listed misses
+
+A test case that fails stays in the tests, unchanged, as a listed miss: a
+row of kind `listed miss` whose item names one test exactly, as
+`tests/<level>/<file>.test <test name>` (no pattern), and whose last cell
+gives its reason. `tests/all.tcl` still runs it. Its failure does not fail
+the run: it is printed, with its reason, in the listed misses that CI
+prints after this list (from `build/reports/misses.txt`), with the count of
+listed tests. Any other failing test fails the run.
+
+- On the list: a test fails and its fix is not in this change. Add its row
+  with the reason (what fails: the rule, figure or cell, and why); never
+  change the test or swap it for one that passes. A gate that fails one of
+  the kit's known-good cells (`tests/*/known_good_*.test`) is a defect of
+  the gate: its row names the rule and the cell.
+- Off the list: when the run prints `PASSES NOW` for a listed test, remove
+  its row, in the change that made it pass.
+- A row naming a test file that does not exist, or a test that its file
+  does not have, fails the run; so does a list that cannot be read (a row
+  without three cells, an empty cell, a pattern, a kind other than
+  `listed miss` that speaks of a miss, a test listed twice).
+
+`tests/format/misses.test` shows each of these on a copy of the runner
+with a planted test file and a planted list.
+
+## The list
 
 | item | kind | status and reason |
 |---|---|---|
