@@ -45,8 +45,8 @@
 namespace eval ::gravik::function {
     namespace export run verilog gate victim_check format_table format_victims
     variable cell gravik__and3or3_1
-    # Decision thresholds on F as fractions of VDD (from the task brief of
-    # this gate; not yet in gravik/config.tcl).
+    # Decision thresholds on F as fractions of VDD (the specification's
+    # function.low_pct and function.high_pct).
     variable low_frac [expr {[::gravik::cfg function low_pct] / 100.0}]
     variable high_frac [expr {[::gravik::cfg function high_pct] / 100.0}]
     # Stimulus choices (ns, fF), not limits.

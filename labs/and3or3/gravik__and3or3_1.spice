@@ -1,6 +1,6 @@
 * gravik__and3or3_1: polymorphic AND3-OR3 crosstalk gate (Ct=0: AND3, Ct=1: OR3)
-* Schematic for LVS, written from the circuit of the
-* polymorphic-gate paper (section III, the AND3-OR3 gate), not from the layout.
+* Schematic for LVS, written from the circuit of "Crosstalk based Fine-Grained Reconfiguration
+* Techniques for Polymorphic Circuits" (section III, the AND3-OR3 gate), not from the layout.
 * The coupling capacitors A,B,C,Ct -> Vi are drawn metal: LVS sees the aggressor
 * pins as nets without devices, and the coupling is judged from extraction.
 * Port order: inputs, kit power pins (VGND VNB VPB VPWR), output.

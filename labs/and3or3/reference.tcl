@@ -1,8 +1,8 @@
 # Reference cell of the AND3-OR3 lab: gravik__and3or3_1, a polymorphic
 # AND3-OR3 crosstalk gate (Ct=0: AND3, Ct=1: OR3), drawn shape by shape.
 #
-# Circuit (polymorphic-gate paper, section III, the AND3-OR3 gate; the
-# dissertation, chapter 8.1): aggressor lines A, B, C (weight 1) and Ct
+# Circuit ("Crosstalk based Fine-Grained Reconfiguration Techniques for Polymorphic Circuits", section III; "CROSSTALK
+# COMPUTING: CIRCUIT TECHNIQUES, IMPLEMENTATION, AND POTENTIAL APPLICATIONS", section 8.1): aggressor lines A, B, C (weight 1) and Ct
 # (weight 2) couple into the floating victim net Vi; an nfet gated by Dis
 # holds Vi at VGND between evaluations; a low-trip threshold inverter
 # (nfet_01v8_lvt / pfet_01v8_hvt) reads Vi into FI; an output inverter

@@ -43,7 +43,7 @@ with a planted test file and a planted list.
 | Liberty arcs from Dis and Ct for the latch and ILI labs | milestone 1 views | not built |
 | Cell: regenerative initializer with a tristate inverter | milestone 2 cell | not built |
 | Cell: polymorphic AO21-OA21 (transistor count against the CMOS pair) | milestone 2 cell | not built |
-| Block: a chain of configuration latches driving the polymorphic gates, using every cell, routed on sky130hs | milestone 2 block | not built (the block of this issue uses the AND3-OR3 cell and hs cells only) |
+| Block: a chain of configuration latches driving the polymorphic gates, using every cell, routed on sky130hs | milestone 2 block | not built (the routed block, block/, uses the AND3-OR3 cell and hs cells only) |
 | Cell: 4-input LUT mux tree of transmission gates | milestone 3 cell | not built |
 | Cell: switch-box pass-gate cell controlled by a configuration bit | milestone 3 cell | not built |
 | Cell: CBML gate whose output holds until the next evaluation | milestone 3 cell | not built |
