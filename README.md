@@ -113,11 +113,17 @@ specification's 100 mV. At fanout 4 the margin is negative at every corner
 ## CI time
 
 Measured on this project's machine on 2026-12-17, `bash .ci/run` with
-`HOME` set to an empty folder, each on a fresh clone of commit a628e82:
+`HOME` set to an empty folder, each on a fresh clone:
 
-- 380 s on all 8 cores (380 passed, 0 failed);
-- 376 s with the run held to 2 cores by `taskset -c 0,1` (380 passed,
-  0 failed): the test files run one after another, so two cores suffice.
+- 981 s on all 8 cores, commit e5fd5d6 (451 passed, 0 failed);
+- 958 s with the run held to 2 cores by `taskset -c 0,1`, commit 9ff986a
+  (451 passed, 0 failed): the test files run one after another, so two
+  cores suffice.
 
-The specification's bound for a CI run is 60 minutes; the routed block's
-flow takes about a minute of the run.
+The known-good controls (three test files) add about two minutes of
+that; the routed block's flow takes two to three minutes. An earlier figure of
+380 s (commit a628e82, in an earlier session) was not reproduced on this
+day's machine: the commit before this change, 7a39fbd, took 884 s here,
+in a run that shared the machine with other runs.
+
+The specification's bound for a CI run is 60 minutes.
