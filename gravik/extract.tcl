@@ -23,9 +23,7 @@ namespace eval ::gravik::extract {
         }]
         if {$portsrc ne ""} {
             if {![file isfile $portsrc]} { error "gravik: no port-order file $portsrc" }
-            append s "readspice [list [file normalize $portsrc]]
-"
-            append s {set i [port first]; set po {}; while {$i >= 0} { lappend po [port $i name]; set i [port $i next] }; puts "GRAVIK-PORTS $po"} \n
+            append s "readspice [list [file normalize $portsrc]]\n"
         }
         return $s
     }

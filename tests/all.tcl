@@ -85,8 +85,10 @@ foreach level $levels {
             switch -- $out {
                 pass { incr np } fail { incr nf } skip { incr ns }
                 default {
+                    # counted here, and kept out of the judgement below
                     puts "$f: test $name has outcome '$out', not one of pass, fail, skip"
                     incr failed
+                    continue
                 }
             }
             dict lappend outcomes "$fkey $name" $out

@@ -16,7 +16,7 @@ rename ::test {}
 set ::gravik_outcomes {}
 proc ::test {name args} {
     set before [lmap k {Passed Failed Skipped} {set ::tcltest::numTests($k)}]
-    set code [catch {uplevel 1 [list ::tcltest::test $name {*}$args]} res opts]
+    catch {uplevel 1 [list ::tcltest::test $name {*}$args]} res opts
     set after [lmap k {Passed Failed Skipped} {set ::tcltest::numTests($k)}]
     set outcome ""
     foreach k {pass fail skip} b $before a $after {

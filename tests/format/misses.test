@@ -9,13 +9,13 @@ set cases [file join $::repo tests cases misses]
 set header "| item | kind | status and reason |\n|---|---|---|\n"
 
 # Run the harness on a copy whose unmet list is $list; returns {rc lastline report}.
-proc harness {name list} {
+proc harness {name list {planted planted.test}} {
     set d [file join $::repo build tests misses $name]
     file delete -force $d
     file mkdir [file join $d tests plant] [file join $d docs] [file join $d scripts]
     file copy [file join $::repo gravik] [file join $d gravik]
     foreach f {all.tcl testutil.tcl} { file copy [file join $::repo tests $f] [file join $d tests $f] }
-    file copy [file join $::cases planted.test] [file join $d tests plant planted.test]
+    file copy [file join $::cases $planted] [file join $d tests plant planted.test]
     file copy [file join $::cases build.tcl] [file join $d scripts build.tcl]
     ::gravik::util::writefile [file join $d docs unmet.md] "# Unmet list (planted)\n\n$::header$list"
     set rc [catch {exec [info nameofexecutable] [file join $d tests all.tcl] plant 2>@1} out]
@@ -55,6 +55,14 @@ test misses-1.5 {a listed test in a file that does not exist fails the run} -bod
     lassign [harness nosuchfile "$fail_row| tests/nokit/nokit.test nokit-1 | listed miss | none |\n"] rc last rep
     list $rc $last [string match "*NO SUCH FILE\tnokit/nokit.test nokit-1\t*" $rep]
 } -result {1 {1 passed, 1 failed} 1}
+
+test misses-1.6 {a test that runs past the wrapper (no outcome noted) fails the run, listed or not} -body {
+    lassign [harness bypass $fail_row bypass.test] rc last rep out
+    # two failures: the counts that do not add up, and the listed name that
+    # no noted test has
+    list $rc $last [string match "*the noted outcomes (1 passed, 0 failed, 0 skipped) differ from tcltest's (1, 1, 0)*" $out] \
+        [string match "*NO SUCH TEST\tplant/planted.test plant-fail\t*" $rep]
+} -result {1 {1 passed, 2 failed} 1 1}
 
 foreach {tag row} {
     columns  "| tests/plant/planted.test plant-fail | listed miss |\n"

@@ -87,7 +87,7 @@ it, when a tool is missing.
 - `tests/`: tcltest files by level; `tests/cases/` holds test inputs the
   project writes, among them the fixed fault list as deliberate-test-bug
   patches (`tests/cases/faults/`), the kit cells of the known-good
-  controls (`tests/cases/known_good/`) and the planted test file of the
+  controls (`tests/cases/known_good/`) and the planted test files of the
   listed-miss test (`tests/cases/misses/`).
 - `docs/specification.md`: the project's limits; `docs/unmet.md`: the
   unmet list, with the listed misses and how a case gets on and off it.
