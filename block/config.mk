@@ -28,7 +28,7 @@ export PLACE_DENSITY = 0.35
 
 # keep the instances of block.v as written
 export PRE_FLOORPLAN_TCL = $(GRAVIK_BLOCK_SRC)/dont_touch.tcl
-# the gates at fixed sites clear of the met4 straps
+# the gravik cells at fixed sites clear of the met4 straps
 export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(GRAVIK_BLOCK_SRC)/place_gates.tcl
 export DONT_BUFFER_PORTS = 1
 export REMOVE_ABC_BUFFERS = 0

@@ -1,12 +1,18 @@
 # PRE_GLOBAL_PLACE_SKIP_IO hook of the block flow (block/config.mk): the
-# four gates g0..g3 at fixed sites clear of the met4 straps of the platform's
-# pdn.tcl (and of their via stacks down to the met1 rails). Run of this step
-# with the gates left to the placer: a gate under a strap had the via stack's
-# met3 pad next to its coupling-pin landing, and the detailed router left
-# met3 spacing violations there. The rows at y 19.98 and 26.64 are R0 rows.
-# The hook checks the sites against the straps and the placed taps, and
-# stops the flow if a gate would overlap either.
-set gravik_places {g0 {5.76 19.98} g1 {20.16 19.98} g2 {33.60 19.98} g3 {20.16 26.64}}
+# gravik cells of block/block.v at fixed sites clear of the met4 straps of
+# the platform's pdn.tcl (and of their via stacks down to the met1 rails):
+# the four gates g0..g3 and the threshold inverters t0..t2 (in the row below
+# the gates, near the output of the gate each one follows). Run of this step
+# with the gates left to the placer: a gate under a strap had the via
+# stack's met3 pad next to its coupling-pin landing, and the detailed router
+# left met3 spacing violations there. The rows at y 13.32, 19.98 and 26.64
+# are R0 rows. The hook checks the sites against the straps, the placed taps
+# and the cells placed before, and stops the flow if a cell would overlap
+# one of them.
+set gravik_places {
+    g0 {5.76 19.98} g1 {20.16 19.98} g2 {33.60 19.98} g3 {20.16 26.64}
+    t0 {12.48 13.32} t1 {26.40 13.32} t2 {38.40 13.32}
+}
 # met3 minimum spacing (sky130 m3.2, 0.3 um): distance kept from a strap edge
 set gravik_strap_margin 0.3
 
@@ -23,7 +29,7 @@ foreach net [$block getNets] {
         }
     }
 }
-if {![llength $straps]} { error "gravik: no met4 straps found for placing the gates" }
+if {![llength $straps]} { error "gravik: no met4 straps found for placing the gravik cells" }
 set margin [expr {round($gravik_strap_margin * $dbu)}]
 foreach {name xy} $gravik_places {
     set inst [$block findInst $name]

@@ -4,17 +4,22 @@
 #
 #   ::gravik::block::flow ?variant?        run ORFS once (cached by inputs)
 #   ::gravik::block::signoff ?variant?     flow + DRC (both tools) + LVS
-#   ::gravik::block::drc_magic gds top dir / drc_klayout gds top dir
+#   ::gravik::block::drc gds top dir
 #   ::gravik::block::lvs gds netlist top dir
 #
-# variant: "gravik" (the real cell) or "hs" (each gate an hs a311o_1, for
-# developing the flow before the cell's views exist); "auto" picks gravik
-# when all the cell's views are there.
+# The gravik cells of the block are the module names of block/block.v that
+# have a cell description (gravik/cells.tcl); this file names none of them:
+# their views, ports and schematics come from the descriptions and the view
+# paths (cell_views).
+#
+# variant: "gravik" (the gravik cells) or "hs" (block/block.v under the
+# define GRAVIK_HS_ONLY puts an hs cell in place of each gravik cell, for
+# developing the flow before the cells' views exist); "auto" picks gravik
+# when every view of every gravik cell of the block is there.
 namespace eval ::gravik::block {
     variable top gravik_block
-    variable cell gravik__and3or3_1
     # instances written in block/block.v (the flow may add none and drop none)
-    variable instances {ib_a ib_b ib_c ib_e ib_ct ib_dis g0 g1 g2 g3 ob_0 ob_1 ob_2 ob_3}
+    variable instances {ib_a ib_b ib_c ib_e ib_ct ib_dis g0 g1 g2 g3 t0 t1 t2 ob_0 ob_1 ob_2 ob_3}
     variable num_cores 3
     variable or_seed 42
 }
@@ -29,19 +34,49 @@ proc ::gravik::block::need_gds {gds} { return [::gravik::drc::need_gds $gds] }
 
 proc ::gravik::block::src_dir {} { return [file join $::gravik::root block] }
 
-# The cell's views, made by other steps.
-proc ::gravik::block::cell_views {} {
-    variable cell
+# The gravik cells of the block: the module names instantiated in a Verilog
+# file (default block/block.v; both branches of its defines) that have a
+# cell description, in the order of their first use. A file that uses none
+# is an error: the block is there to check them.
+proc ::gravik::block::gravik_cells {{v ""}} {
+    if {$v eq ""} { set v [file join [src_dir] block.v] }
+    if {![file isfile $v]} { error "gravik: no block netlist $v" }
+    set text [::gravik::util::readfile $v]
+    # comments and attributes are not instances
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all -line {//.*$} $text " " text
+    regsub -all {\(\*.*?\*\)} $text " " text
+    set described [::gravik::cells::names]
+    set out {}
+    foreach {- m} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_$]*)\s+\\?[A-Za-z_][A-Za-z0-9_$]*\s*\(} $text] {
+        if {$m in $described && $m ni $out} { lappend out $m }
+    }
+    if {![llength $out]} { error "gravik: $v instantiates no cell that has a cell description" }
+    return $out
+}
+
+# The views of one gravik cell, made by other steps: its LEF, its GDS from
+# scripts/build.tcl, its typical-corner Liberty and its schematic.
+proc ::gravik::block::cell_views {cell} {
     set r $::gravik::root
     return [dict create \
         lef  [file join $r views lef $cell.lef] \
         gds  [file join $r build cells $cell $cell.gds] \
         lib  [file join $r views lib ${cell}__tt_027C_1v80.lib] \
-        spice [file join $r labs and3or3 $cell.spice]]
+        schematic [::gravik::cells::path $cell schematic]]
+}
+# The views of the block's gravik cells that are not there: a list of
+# {cell kind path}; empty when the gravik variant can run.
+proc ::gravik::block::missing_views {{cells ""}} {
+    if {$cells eq ""} { set cells [gravik_cells] }
+    set out {}
+    foreach c $cells {
+        dict for {k f} [cell_views $c] { if {![file exists $f]} { lappend out [list $c $k $f] } }
+    }
+    return $out
 }
 proc ::gravik::block::cell_ready {} {
-    dict for {k f} [cell_views] { if {![file exists $f]} { return 0 } }
-    return 1
+    return [expr {![llength [missing_views]]}]
 }
 proc ::gravik::block::variant {{v auto}} {
     if {$v eq "auto"} { return [expr {[cell_ready] ? "gravik" : "hs"}] }
@@ -113,19 +148,32 @@ proc ::gravik::block::sha {args} {
     return $h
 }
 
-# The routing abstract of the cell that the flow reads, written from its LEF
-# into the run folder. The coupling pins (A B C Ct) are combs of 0.14 um
+# The routing abstract of a gravik cell that the flow reads, written from
+# its LEF into the run folder. The coupling pins of a crosstalk cell (the
+# aggressor pins of its description's weights) are combs of 0.14 um
 # met1/met2 fingers between fingers of the victim; the router reached them
-# off its met2 tracks and left met2 spacing violations at pin A of every gate
-# (run of this step with views/lef/gravik__and3or3_1.lef as it is). So for a
-# pin that has a met2 rectangle wide enough for a via2 landing (0.2 um cut
-# plus 0.04 um met2 enclosure each side: 0.28 um both ways), only those
-# rectangles and its li1 stay pin shapes; its other met1 and met2 rectangles
-# become obstructions. The GDS, DRC and LVS are unchanged: the merged GDS
-# holds the cell's own layout and the sign-off checks it.
-proc ::gravik::block::routing_lef {in out {landing 0.28}} {
+# off its met2 tracks and left met2 spacing violations at a coupling pin of
+# every gate (run of this step with the crosstalk cell's LEF as views/lef
+# holds it). So for each coupling pin, only its met2 rectangles wide
+# enough for a via2 landing (0.2 um cut plus 0.04 um met2 enclosure each
+# side: 0.28 um both ways) and its li1 stay pin shapes; its other met1 and
+# met2 rectangles become obstructions. A coupling pin that is not in the LEF
+# or has no such landing is an error. A cell without coupling pins (pins
+# empty) keeps its LEF as written. The GDS, DRC and LVS are unchanged: the
+# merged GDS holds the cell's own layout and the sign-off checks it.
+proc ::gravik::block::coupling_pins {cell} {
+    if {![::gravik::cells::has $cell weights]} { return {} }
+    return [dict keys [::gravik::cells::get $cell weights]]
+}
+proc ::gravik::block::routing_lef {in out pins {landing 0.28}} {
     if {![file isfile $in]} { error "gravik: no LEF $in" }
-    set lines [split [::gravik::util::readfile $in] \n]
+    set text [::gravik::util::readfile $in]
+    if {![regexp -line {^\s*MACRO\s+\S+} $text]} { error "gravik: $in holds no MACRO" }
+    if {![llength $pins]} {
+        ::gravik::util::writefile $out $text
+        return [dict create lef $out moved 0 pins {}]
+    }
+    set lines [split $text \n]
     # first pass: pins and their rectangles by layer
     set pin ""; set layer ""; set inport 0
     set rects [dict create]
@@ -139,19 +187,21 @@ proc ::gravik::block::routing_lef {in out {landing 0.28}} {
         }
     }
     set keep [dict create]; set moved {}
-    dict for {p rs} $rects {
+    foreach p $pins {
+        if {![dict exists $rects $p]} { error "gravik: coupling pin $p has no port shapes in $in" }
+        set rs [dict get $rects $p]
         set land {}
         foreach r $rs {
             lassign $r l x1 y1 x2 y2
             if {$l eq "met2" && $x2 - $x1 >= $landing - 1e-9 && $y2 - $y1 >= $landing - 1e-9} { lappend land $r }
         }
-        if {![llength $land]} continue
+        if {![llength $land]} { error "gravik: coupling pin $p of $in has no met2 landing of $landing um" }
         foreach r $rs {
             lassign $r l
             if {$l in {met1 met2} && $r ni $land} { lappend moved $r } else { dict lappend keep $p $r }
         }
     }
-    if {![llength $moved]} { error "gravik: no pin of $in has a met2 landing: nothing to change" }
+    if {![llength $moved]} { error "gravik: no coupling pin of $in has a met1 or met2 shape off its landing: nothing to change" }
     # second pass: write the pins that changed from 'keep', add 'moved' to OBS
     set out_lines {}; set pin ""; set inport 0; set skip 0; set obs_done 0
     foreach line $lines {
@@ -214,14 +264,21 @@ proc ::gravik::block::flow_env {variant platform sdc} {
     if {$variant eq "hs"} {
         dict set env GRAVIK_BLOCK_DEFINES -DGRAVIK_HS_ONLY
     } else {
-        set v [cell_views]
-        dict for {k f} $v {
-            if {![file exists $f]} { error "gravik: the block needs the cell's $k view $f" }
+        set miss [missing_views]
+        if {[llength $miss]} {
+            error "gravik: the block needs views of its gravik cells that are not there: [join [lmap m $miss { lassign $m c k f; set s "$c $k $f" }] {; }]"
         }
-        dict set env GRAVIK_BLOCK_LEFS [dict get [routing_lef [dict get $v lef] \
-            [file join [file dirname $platform] [file rootname [file tail [dict get $v lef]]].routing.lef]] lef]
-        dict set env GRAVIK_BLOCK_LIBS [dict get $v lib]
-        dict set env GRAVIK_BLOCK_GDS [dict get $v gds]
+        set lefs {}; set libs {}; set gdss {}
+        foreach c [gravik_cells] {
+            set v [cell_views $c]
+            lappend lefs [dict get [routing_lef [dict get $v lef] \
+                [file join [file dirname $platform] $c.routing.lef] [coupling_pins $c]] lef]
+            lappend libs [dict get $v lib]
+            lappend gdss [dict get $v gds]
+        }
+        dict set env GRAVIK_BLOCK_LEFS [join $lefs " "]
+        dict set env GRAVIK_BLOCK_LIBS [join $libs " "]
+        dict set env GRAVIK_BLOCK_GDS [join $gdss " "]
     }
     return $env
 }
@@ -237,7 +294,13 @@ proc ::gravik::block::flow {{variant auto} {force 0}} {
     set sdc_text [sdc_text]
     set inputs [lsort [glob -directory [src_dir] *]]
     if {$variant eq "gravik"} {
-        foreach k {lef gds lib} { lappend inputs [dict get [cell_views] $k] }
+        set miss [missing_views]
+        if {[llength $miss]} {
+            error "gravik: the block needs views of its gravik cells that are not there: [join [lmap m $miss { lassign $m c k f; set s "$c $k $f" }] {; }]"
+        }
+        foreach c [gravik_cells] {
+            foreach k {lef gds lib} { lappend inputs [dict get [cell_views $c] $k] }
+        }
     }
     set hs [file join [::gravik::util::flow_home] platforms sky130hs]
     set hd_lyt [file join [::gravik::util::flow_home] platforms sky130hd sky130hd.lyt]
@@ -321,6 +384,21 @@ proc ::gravik::block::netlist_masters {v top} {
     return [lsort -unique $masters]
 }
 
+# The instances of block/block.v (variable instances) in a flat Verilog
+# netlist: a list of {instance master}, master "missing" for one that the
+# netlist does not have.
+proc ::gravik::block::instance_masters {v top} {
+    variable instances
+    set text [::gravik::util::readfile $v]
+    if {![regexp "module\\s+$top\\s*\\(" $text]} { error "gravik: no module $top in $v" }
+    set found [dict create]
+    foreach {- m i} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_$]*)\s+\\?([A-Za-z_][^\s(]*)\s*\(} $text] {
+        if {$m in {module input output inout wire assign}} continue
+        dict set found $i $m
+    }
+    return [lmap i $instances { list $i [expr {[dict exists $found $i] ? [dict get $found $i] : "missing"}] }]
+}
+
 # SPICE of hs cells extracted by Magic from the hs GDS (not from a CDL).
 proc ::gravik::block::hs_cells_spice {cells dir} {
     set hs [::gravik::util::hs_gds]
@@ -365,12 +443,12 @@ proc ::gravik::block::extract_gds {gds top dir} {
     set out [file join $dir $top.spice]
     file delete $out
     # The merged GDS keeps a cell's labels but not which of them are ports:
-    # read back, every label of our cell on a port layer is a port, so its
-    # labelled internal nets (Vi, FI) would become subcircuit pins. The ports
-    # of our cells are the ones gravik/config.tcl lists (ports ...).
+    # read back, every label of a gravik cell on a port layer is a port, so
+    # its labelled internal nets would become subcircuit pins. The ports of
+    # each gravik cell of the block are those of its description.
     set fix ""
-    dict for {c plist} [::gravik::cfg ports] {
-        append fix [string map [list @C@ $c @P@ [list $plist]] {
+    foreach c [gravik_cells] {
+        append fix [string map [list @C@ $c @P@ [list [::gravik::cells::ports $c]]] {
             if {[cellname list exists @C@] ne "0"} {
                 load @C@
                 select top cell
@@ -400,7 +478,7 @@ proc ::gravik::block::extract_gds {gds top dir} {
             select top cell
             # connectivity only: with coupling capacitance on, Magic exports
             # every node near an overlapping neighbour as a subcell port
-            # (labelled internal nets such as Vi of the gravik cell)
+            # (the labelled internal nets of a gravik cell)
             extract no all
             extract all
             ext2spice lvs
@@ -575,18 +653,31 @@ proc ::gravik::block::drc {gds top dir} {
     return [dict create magic $magic klayout $kl]
 }
 
+# The schematic of a gravik cell (default the one its description names),
+# checked: the file is there and its .subckt of the cell has the ports of
+# the description in their order. Returns the path.
+proc ::gravik::block::reference_schematic {cell {sch ""}} {
+    if {$sch eq ""} { set sch [dict get [cell_views $cell] schematic] }
+    if {![file isfile $sch]} { error "gravik: no schematic $sch of $cell" }
+    set want [::gravik::cells::ports $cell]
+    set have [::gravik::sim::subckt_ports $sch $cell]
+    if {$have ne $want} {
+        error "gravik: the schematic $sch has .subckt $cell with ports {$have}, its description {$want}"
+    }
+    return $sch
+}
+
 # The reference SPICE of the cells in a netlist: hs cells extracted by Magic
-# from the hs GDS, the gravik cell from its hand schematic.
+# from the hs GDS, each cell that has a description from its schematic,
+# whose .subckt must have the ports of the description in their order.
 proc ::gravik::block::reference_cells {netlist dir} {
     variable top
-    variable cell
     set masters [netlist_masters $netlist $top]
+    set described [::gravik::cells::names]
     set hs {}; set files {}
     foreach m $masters {
-        if {$m eq $cell} {
-            set sch [dict get [cell_views] spice]
-            if {![file isfile $sch]} { error "gravik: no schematic $sch" }
-            lappend files $sch
+        if {$m in $described} {
+            lappend files [reference_schematic $m]
         } elseif {[string match sky130_fd_sc_hs__* $m]} {
             lappend hs $m
         } else {
@@ -596,6 +687,33 @@ proc ::gravik::block::reference_cells {netlist dir} {
     if {![llength $hs]} { error "gravik: no hs cell in $netlist" }
     set f [::gravik::util::writefile [file join $dir hs_cells.spice] [hs_cells_spice $hs [file join $dir hs_cells]]]
     return [linsert $files 0 $f]
+}
+
+# The gravik cells in a routed netlist and in the merged GDS against the
+# block's: the gravik variant must instantiate every gravik cell of
+# block/block.v and no other described cell, and the GDS (gds_cells: the
+# cells dict of check_gds) must hold each with shapes; the hs variant has
+# none in either. Returns {ok 0|1 why {...} cells {...}}.
+proc ::gravik::block::coverage {netlist variant gds_cells} {
+    variable top
+    set masters [netlist_masters $netlist $top]
+    set described [::gravik::cells::names]
+    set ours [lmap m $masters { if {$m in $described} { set m } else continue }]
+    set want [expr {$variant eq "gravik" ? [gravik_cells] : {}}]
+    set why {}
+    foreach c $want {
+        if {$c ni $ours} { lappend why "no instance of $c in [file tail $netlist]" }
+        if {![dict exists $gds_cells $c]} {
+            lappend why "no cell $c in the merged GDS"
+        } elseif {[dict get $gds_cells $c] ne "shapes"} {
+            lappend why "cell $c of the merged GDS is [dict get $gds_cells $c]"
+        }
+    }
+    foreach c $ours { if {$c ni $want} { lappend why "$c in the $variant variant's netlist" } }
+    foreach c [dict keys $gds_cells] {
+        if {$c in $described && $c ni $want} { lappend why "$c in the $variant variant's GDS" }
+    }
+    return [dict create ok [expr {![llength $why]}] why $why cells $ours]
 }
 
 # LVS of a routed GDS against a Verilog netlist with power pins.
@@ -625,12 +743,14 @@ proc ::gravik::block::signoff {{variant auto}} {
     set drc [drc $gds $top [file join $dir drc]]
     set t2 [clock milliseconds]
     set netlist [final_netlist [dict get $flow odb] [file join $dir ${top}_pwr.v]]
+    set cover [coverage $netlist $variant [dict get $audit cells]]
     set lvs [lvs $gds $netlist $top [file join $dir lvs]]
     set t3 [clock milliseconds]
-    set passed [expr {[dict get $audit ok] && [dict get $drc magic count] == 0
+    set passed [expr {[dict get $audit ok] && [dict get $cover ok] && [dict get $drc magic count] == 0
                       && [dict get $drc klayout count] == 0 && [dict get $lvs match]}]
     set r [dict create variant $variant passed $passed flow $flow audit $audit drc $drc lvs $lvs \
-        netlist $netlist \
+        netlist $netlist coverage $cover gravik_cells [gravik_cells] \
+        instances [instance_masters $netlist $top] \
         seconds [dict create flow [dict get $flow seconds] drc [expr {($t2 - $t1) / 1000.0}] \
                      lvs [expr {($t3 - $t2) / 1000.0}] total [expr {($t3 - $t0) / 1000.0}]]]
     ::gravik::util::writefile [file join $dir signoff.txt] [report $r]
@@ -640,6 +760,10 @@ proc ::gravik::block::signoff {{variant auto}} {
 proc ::gravik::block::report {r} {
     set out "gravik block sign-off, variant [dict get $r variant]\n"
     append out "flow: [dict get $r flow gds] (reused [dict get $r flow reused], [dict get $r flow seconds] s)\n"
+    append out "instances of block/block.v ([llength [dict get $r instances]]): [join [lmap im [dict get $r instances] { join $im " " }] {, }]\n"
+    append out "gravik cells of block/block.v: [join [dict get $r gravik_cells] {, }]\n"
+    append out "gravik cells in the routed netlist: [expr {[llength [dict get $r coverage cells]] ? [join [dict get $r coverage cells] {, }] : "none"}]\n"
+    append out "gravik cells: [expr {[dict get $r coverage ok] ? "as the variant needs" : [join [dict get $r coverage why] {; }]}]\n"
     append out "GDS audit: [expr {[dict get $r audit ok] ? "clean" : [join [dict get $r audit why] {; }]}]\n"
     append out "Magic DRC: [dict get $r drc magic count] errors\n"
     append out "KLayout DRC: [dict get $r drc klayout count] errors\n"

@@ -1,5 +1,8 @@
 # Values the code uses. Each one is also written in docs/specification.md;
-# tests/format/spec.test compares the two, so change both together.
+# tests/format/spec.test compares the two, so change both together. The
+# values of one cell (port order, weights) are in its lab's description
+# (labs/<lab>/cell.tcl), which the same test compares with the
+# specification's rows ports.<cell> and weights.<cell>.
 namespace eval ::gravik {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cfg [dict create]
@@ -42,9 +45,6 @@ set ::gravik::cfg [dict create \
         tie_cell sky130_fd_sc_hs__conb_1 \
     ] \
     devices {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_hvt} \
-    ports [dict create \
-        gravik__and3or3_1 {A B C Ct Dis VGND VNB VPB VPWR F} \
-    ] \
     margin [dict create \
         vdd 1.80 \
         processes {tt ss} \
@@ -57,7 +57,6 @@ set ::gravik::cfg [dict create \
         settled_beyond_trip_mv 50.0 \
     ] \
     weights [dict create \
-        gravik__and3or3_1 [dict create A 1 B 1 C 1 Ct 2 k 3] \
         tolerance_pct 5.0 \
     ] \
     rc_styles [dict create \

@@ -266,8 +266,33 @@ namespace eval ::gravik::drc {
                     beside [list sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__buf_2 $fill]]
     }
 
+    # The library's other cells, for the array: {gds cell} of each cell
+    # description but $cell, built from its lab's reference script into
+    # build/library/<cell> (once per process).
+    variable library {}
+    proc library_cells {cell} {
+        variable library
+        set out {}
+        foreach c [::gravik::cells::names] {
+            if {$c eq $cell} continue
+            if {![dict exists $library $c]} {
+                set d [::gravik::template::build [::gravik::cells::path $c script] $c \
+                           [::gravik::build_dir library $c]]
+                dict set library $c [file join $d $c.gds]
+            }
+            lappend out [list [dict get $library $c] $c]
+        }
+        return $out
+    }
+    # The row our cell $cell abuts in the sign-off: the hs row, and in the
+    # array the library's other cells ([library_cells]).
+    proc our_row {cell} {
+        return [dict merge [hs_row] [dict create also [library_cells $cell]]]
+    }
+
     # Test arrangements of cell $cell from $gds beside the cells of a row
-    # (scripts/abut.py): default the template's hs row ([hs_row]).
+    # (scripts/abut.py): default the template's hs row ([hs_row]); a row's
+    # optional 'also' ({gds cell} ...) places those cells too.
     # Returns {taps {gds PATH top NAME} array {gds PATH top NAME}}.
     proc arrays {gds cell rundir {row ""}} {
         set gds [need_gds $gds]
@@ -280,7 +305,10 @@ namespace eval ::gravik::drc {
                     --hs-gds [dict get $row gds] \
                     --site [dict get $row site_width] --row [dict get $row row_height] \
                     --tap [dict get $row tap] \
-                    --beside [join [dict get $row beside] ,]]
+                    --beside [join [dict get $row beside] ,] \
+                    {*}[concat {*}[lmap a [expr {[dict exists $row also] ? [dict get $row also] : {}}] {
+                        list --also "[file normalize [lindex $a 0]]=[lindex $a 1]"
+                    }]]]
         set res [dict create]
         foreach line [split $out \n] {
             if {[regexp {^written (\S+) (\S+) (\S+)$} $line -> what path top]} {

@@ -1,52 +1,60 @@
-# Function gate (gate 5) and the transient victim check.
+# Function gate (gate 5) and the transient victim check. Every step reads
+# the cell's description (gravik/cells.tcl): its inputs, output, function,
+# protocol, case pins and, for a crosstalk cell, its victim and threshold
+# nets and weights.
 #
-# ::gravik::function::run netlist corner rundir
+# ::gravik::function::run cell netlist corner rundir
 #   one ngspice transient on an extracted netlist (with parasitics) that
-#   takes the cell through 16 Dis cycles, one per (Ct,A,B,C) case, and
-#   returns F per case as 0 / 1 / undecided with its voltage, plus the
-#   victim levels Vi (before the inputs rise, peak, settled) of every case.
-# ::gravik::function::verilog vmodel rundir
+#   takes the cell through one cycle per case (every combination of the
+#   case pins) and returns the output per case as 0 / 1 / undecided with
+#   its voltage, plus, for a crosstalk cell, the victim levels (before the
+#   inputs rise, peak, settled) of every case.
+# ::gravik::function::verilog cell vmodel rundir
 #   the same vectors through the Verilog model with iverilog (-gspecify);
-#   F sampled at the same times.
-# ::gravik::function::gate netlists vmodel rundir
+#   the output sampled at the same times.
+# ::gravik::function::gate cell netlists vmodel rundir
 #   both liberty corners (two ngspice runs, one thread each, at most two at
 #   once) and the Verilog model; passes only when ngspice at both corners,
-#   the Verilog model and F = !Dis & (Ct ? A|B|C : A&B&C) agree on all 16
-#   cases, at the evaluation sample and at the Dis-high sample.
-# ::gravik::function::victim_check victim formula vtrip vdd
+#   the Verilog model and the description's function agree on every case,
+#   at the evaluation sample and at the rest-state sample.
+# ::gravik::function::victim_check victim formula weights vtrip
 #   the comparisons of the margin step: transient peak vs the formula's
 #   V(k) / V(k-1) within margin formula_vs_transient_mv, settled level at
 #   least margin settled_beyond_trip_mv beyond the trip.
 #
 # Bench (written into every deck's header):
-#  * DUT: the extracted subcircuit with Vi and FI appended as ports
-#    (::gravik::margin::probe_netlist), VPWR=VPB=vdd, VGND=VNB=0;
-#  * every input (A B C Ct Dis) is driven by its own inverter
-#    (nfet_01v8 W=0.74 / pfet_01v8 W=1.12, L=0.15, the sizes of the cell's
-#    output inverter) from an ideal PWL with 0-100 % edges of edge_ns;
-#    the inputs of a case rise all together (not staggered);
-#  * F is loaded with load_ff to ground;
-#  * cycle i (0..15) starts at i*period_ns; times below are from its start:
-#      0            Dis high (from the cycle before; at t=0 from the start)
-#      t_dis_fall   Dis falls
+#  * DUT: the extracted subcircuit, for a crosstalk cell with its victim
+#    and threshold-output nets appended as ports
+#    (::gravik::margin::probe_netlist); power and nwell supply pins at vdd,
+#    ground and pwell at 0;
+#  * every input is driven by its own inverter (nfet_01v8 W=0.74 /
+#    pfet_01v8 W=1.12, L=0.15, the sizes of the AND3-OR3's output
+#    inverter) from an ideal PWL with 0-100 % edges of edge_ns; the inputs
+#    of a case rise all together (not staggered);
+#  * the output is loaded with load_ff to ground;
+#  * cycle i starts at i*period_ns; times below are from its start:
+#      0            rest state: the protocol pin (if any) high, every other
+#                   input low (from the cycle before; at t=0 from the start)
+#      t_dis_fall   the protocol pin falls
 #      t_in         the case's inputs rise (PWL edge start)
-#      t_sample     F sampled (evaluation), Vi settled level
-#      t_dis_rise   Dis rises (reset)
-#      t_in_fall    the inputs fall, Dis rising / high
-#      t_dis_sample F sampled again with Dis high (must be 0)
-#  * Vi before the inputs rise: v(vi) at t_in; Vi peak: the maximum of
-#    v(vi) from t_in to t_in + peak_win_ns, with its time; for cases where
-#    F rises the time FI falls through VDD/2 is measured too; victim_check
-#    requires the peak of every weight-k set to come before it ('before the
-#    threshold inverter switches'); in sets of higher weight FI switches
-#    while the inputs still rise and Vi goes on rising, which is expected;
-#  * F is 0 below low_frac*VDD, 1 above high_frac*VDD, anything between is
-#    'undecided', which never passes.
+#      t_sample     output sampled (evaluation), victim settled level
+#      t_dis_rise   the protocol pin rises (reset)
+#      t_in_fall    the inputs fall
+#      t_dis_sample output sampled again in the rest state (must equal the
+#                   function there)
+#  * victim before the inputs rise: its level at t_in; victim peak: the
+#    maximum from t_in to t_in + peak_win_ns, with its time; for cases where
+#    the output rises the time the threshold output falls through VDD/2 is
+#    measured too; victim_check requires the peak of every weight-k set to
+#    come before it ('before the threshold inverter switches'); in sets of
+#    higher weight the threshold inverter switches while the inputs still
+#    rise and the victim goes on rising, which is expected;
+#  * the output is 0 below low_frac*VDD, 1 above high_frac*VDD, anything
+#    between is 'undecided', which never passes.
 namespace eval ::gravik::function {
     namespace export run verilog gate victim_check format_table format_victims
-    variable cell gravik__and3or3_1
-    # Decision thresholds on F as fractions of VDD (the specification's
-    # function.low_pct and function.high_pct).
+    # Decision thresholds on the output as fractions of VDD (the
+    # specification's function.low_pct and function.high_pct).
     variable low_frac [expr {[::gravik::cfg function low_pct] / 100.0}]
     variable high_frac [expr {[::gravik::cfg function high_pct] / 100.0}]
     # Stimulus choices (ns, fF), not limits.
@@ -69,30 +77,51 @@ namespace eval ::gravik::function {
 
 proc ::gravik::function::fmt {x} { return [format %.6g $x] }
 
-# The 16 cases in order: index = 8*Ct + 4*A + 2*B + C; each {Ct A B C}.
-proc ::gravik::function::cases {} {
+# The cell's single output (a cell with several outputs is not read yet).
+proc ::gravik::function::output {cell} {
+    set o [::gravik::cells::outputs $cell]
+    if {[llength $o] != 1} { error "gravik: the function gate reads one output; $cell has {$o}" }
+    return [lindex $o 0]
+}
+# The cases in order: index = the case pins' levels read as a binary
+# number, the first case pin the highest bit; each case a list of levels
+# in the order of case_pins.
+proc ::gravik::function::cases {cell} {
+    set pins [::gravik::cells::get $cell case_pins]
+    set n [llength $pins]
     set out {}
-    for {set i 0} {$i < 16} {incr i} {
-        lappend out [list [expr {($i >> 3) & 1}] [expr {($i >> 2) & 1}] \
-                          [expr {($i >> 1) & 1}] [expr {$i & 1}]]
+    for {set i 0} {$i < (1 << $n)} {incr i} {
+        set c {}
+        for {set b [expr {$n - 1}]} {$b >= 0} {incr b -1} { lappend c [expr {($i >> $b) & 1}] }
+        lappend out $c
     }
     return $out
 }
 # Pins high in a case.
-proc ::gravik::function::high_pins {case} {
+proc ::gravik::function::high_pins {cell case} {
     set out {}
-    foreach p {Ct A B C} v $case { if {$v} { lappend out $p } }
+    foreach p [::gravik::cells::get $cell case_pins] v $case { if {$v} { lappend out $p } }
     return $out
 }
-# Expected F of a case during evaluation (Dis low).
-proc ::gravik::function::expected {case} {
-    lassign $case ct a b c
-    return [expr {$ct ? ($a | $b | $c) : ($a & $b & $c)}]
+# Input levels of a case during evaluation (the protocol pin low).
+proc ::gravik::function::levels {cell case} {
+    set l [::gravik::cells::rest_state $cell]
+    set pp [::gravik::cells::protocol_pin $cell]
+    if {$pp ne ""} { dict set l $pp 0 }
+    foreach p [::gravik::cells::get $cell case_pins] v $case { dict set l $p $v }
+    return $l
 }
-# F voltage -> 0, 1 or "undecided".
+# Expected output of a case during evaluation, and in the rest state.
+proc ::gravik::function::expected {cell case} {
+    return [::gravik::cells::logic $cell [output $cell] [levels $cell $case]]
+}
+proc ::gravik::function::expected_rest {cell} {
+    return [::gravik::cells::logic $cell [output $cell] [::gravik::cells::rest_state $cell]]
+}
+# Output voltage -> 0, 1 or "undecided".
 proc ::gravik::function::classify {v vdd} {
     variable low_frac; variable high_frac
-    if {![string is double -strict $v]} { error "gravik: F value '$v' is not a number" }
+    if {![string is double -strict $v]} { error "gravik: output value '$v' is not a number" }
     if {$v < $low_frac * $vdd} { return 0 }
     if {$v > $high_frac * $vdd} { return 1 }
     return undecided
@@ -114,18 +143,20 @@ proc ::gravik::function::at {i ev} {
 }
 
 # PWL text for the input source of pin $p (level at the pin; the driver
-# inverter inverts, so the source is the complement). $rise: list of cycle
-# indexes in which the pin rises.
-proc ::gravik::function::pin_pwl {p vdd} {
+# inverter inverts, so the source is the complement). The protocol pin
+# falls at t_dis_fall and rises at t_dis_rise of every cycle; a case pin
+# rises at t_in and falls at t_in_fall of the cycles whose case has it high.
+proc ::gravik::function::pin_pwl {cell p vdd} {
     variable edge_ns
     set pts {}
-    set lvl [expr {$p eq "Dis" ? 1 : 0}]
+    set lvl [dict get [::gravik::cells::rest_state $cell] $p]
+    set pp [::gravik::cells::protocol_pin $cell]
     lappend pts 0 $lvl
     set i 0
-    foreach case [cases] {
-        if {$p eq "Dis"} {
+    foreach case [cases $cell] {
+        if {$p eq $pp} {
             set ev [list [at $i t_dis_fall] 0 [at $i t_dis_rise] 1]
-        } elseif {$p in [high_pins $case]} {
+        } elseif {$p in [high_pins $cell $case]} {
             set ev [list [at $i t_in] 1 [at $i t_in_fall] 0]
         } else {
             set ev {}
@@ -144,75 +175,91 @@ proc ::gravik::function::pin_pwl {p vdd} {
     return "pwl([join $out { }])"
 }
 
+# Internal nets the bench probes: a crosstalk cell's victim and threshold
+# output ({} for other cells).
+proc ::gravik::function::probed {cell} {
+    if {![::gravik::cells::has $cell internal]} { return {} }
+    return [list [::gravik::cells::get $cell internal victim] [::gravik::cells::get $cell internal threshold]]
+}
+
 # The deck of one corner. Returns {deck info}; info is a dict of what the
 # reduction needs.
-proc ::gravik::function::deck {netlist corner_name rundir} {
-    variable cell; variable load_ff; variable edge_ns; variable period_ns
+proc ::gravik::function::deck {cell netlist corner_name rundir} {
+    variable load_ff; variable edge_ns; variable period_ns
     variable peak_win_ns; variable max_step_ps
     variable drv_wn; variable drv_wp; variable drv_l
     variable low_frac; variable high_frac
     set c [corner $corner_name]
     set vdd [dict get $c vdd]
     if {![file exists $netlist]} { error "gravik: no netlist $netlist" }
+    set out [output $cell]
+    set o [string tolower $out]
     set ports [::gravik::sim::subckt_ports $netlist $cell]
-    set want [::gravik::cfg ports $cell]
+    set want [::gravik::cells::ports $cell]
     if {$ports ne $want} {
         error "gravik: $netlist: .subckt $cell ports {$ports}, expected {$want}"
     }
     set rundir [file normalize $rundir]
     file mkdir $rundir
-    set probe [::gravik::margin::probe_netlist $netlist $cell {Vi FI} \
+    set extra [probed $cell]
+    set probe [::gravik::margin::probe_netlist $netlist $cell $extra \
         [file join $rundir probe_$corner_name.spice]]
     set conn {}
     foreach p $ports {
-        switch -- $p {
-            VPWR - VPB { lappend conn vpwr }
-            VGND - VNB { lappend conn 0 }
+        switch -- [::gravik::cells::supply_node $cell $p] {
+            vdd { lappend conn vpwr }
+            0 { lappend conn 0 }
             default { lappend conn [string tolower $p] }
         }
     }
+    set ins [::gravik::cells::inputs $cell]
+    set n [llength [cases $cell]]
     set L {}
     lappend L "* gravik function gate: $cell corner $corner_name" \
         "* netlist: [file normalize $netlist]" \
-        "* bench: inputs A B C Ct Dis each driven by an inverter (nfet_01v8 W=$drv_wn," \
+        "* bench: inputs [join $ins { }] each driven by an inverter (nfet_01v8 W=$drv_wn," \
         "* pfet_01v8 W=$drv_wp, L=$drv_l) from a PWL with ${edge_ns} ns edges; inputs of a" \
-        "* case rise together; F loaded with $load_ff fF; 16 cycles of $period_ns ns" \
+        "* case rise together; $out loaded with $load_ff fF; $n cycles of $period_ns ns" \
         [::gravik::sim::model_line [dict get $c process]] \
         ".include $probe" \
         ".temp [dict get $c temp]" \
         ".option tnom=27 method=gear" \
         "Vvpwr vpwr 0 [fmt $vdd]" \
         "Vvdrv vdrv 0 [fmt $vdd]"
-    foreach p {A B C Ct Dis} {
-        set n [string tolower $p]
-        lappend L "V${n}_in ${n}_in 0 [pin_pwl $p $vdd]" \
-            "Xdrvn_$n $n ${n}_in 0 0 sky130_fd_pr__nfet_01v8 w=$drv_wn l=$drv_l" \
-            "Xdrvp_$n $n ${n}_in vdrv vdrv sky130_fd_pr__pfet_01v8 w=$drv_wp l=$drv_l"
+    foreach p $ins {
+        set pn [string tolower $p]
+        lappend L "V${pn}_in ${pn}_in 0 [pin_pwl $cell $p $vdd]" \
+            "Xdrvn_$pn $pn ${pn}_in 0 0 sky130_fd_pr__nfet_01v8 w=$drv_wn l=$drv_l" \
+            "Xdrvp_$pn $pn ${pn}_in vdrv vdrv sky130_fd_pr__pfet_01v8 w=$drv_wp l=$drv_l"
     }
-    lappend L "Xdut [join $conn { }] vi fi ${cell}_probe"
-    # F load
-    lappend L "Cload f 0 [fmt ${load_ff}e-15]"
-    set stop [expr {16 * $period_ns}]
+    lappend L "Xdut [join [concat $conn [lmap x $extra {string tolower $x}]] { }] ${cell}_probe"
+    # output load
+    lappend L "Cload $o 0 [fmt ${load_ff}e-15]"
+    set stop [expr {$n * $period_ns}]
     lappend L ".tran 1p [fmt ${stop}e-9] 0 [fmt ${max_step_ps}e-12]"
     set half [fmt [expr {$vdd / 2.0}]]
     set i 0
-    foreach case [cases] {
+    foreach case [cases $cell] {
         set ts [fmt [at $i t_sample]e-9]
         set ti [fmt [at $i t_in]e-9]
         lappend L \
-            ".meas tran c${i}_f find v(f) at=$ts" \
-            ".meas tran c${i}_fd find v(f) at=[fmt [at $i t_dis_sample]e-9]" \
-            ".meas tran c${i}_vpre find v(vi) at=$ti" \
-            ".meas tran c${i}_vpk max v(vi) from=$ti to=[fmt [expr {[at $i t_in] + $peak_win_ns}]e-9]" \
-            ".meas tran c${i}_vset find v(vi) at=$ts"
-        if {[expected $case]} {
-            lappend L ".meas tran c${i}_tfi when v(fi)=$half fall=1 td=$ti"
+            ".meas tran c${i}_f find v($o) at=$ts" \
+            ".meas tran c${i}_fd find v($o) at=[fmt [at $i t_dis_sample]e-9]"
+        if {[llength $extra]} {
+            lassign [lmap x $extra {string tolower $x}] vi fi
+            lappend L \
+                ".meas tran c${i}_vpre find v($vi) at=$ti" \
+                ".meas tran c${i}_vpk max v($vi) from=$ti to=[fmt [expr {[at $i t_in] + $peak_win_ns}]e-9]" \
+                ".meas tran c${i}_vset find v($vi) at=$ts"
+            if {[expected $cell $case]} {
+                lappend L ".meas tran c${i}_tfi when v($fi)=$half fall=1 td=$ti"
+            }
         }
         incr i
     }
     lappend L ".control" "set num_threads=1" ".endc" ".end" ""
-    set info [dict create corner $corner_name vdd $vdd netlist [file normalize $netlist] \
-        name fn_$corner_name dir $rundir]
+    set info [dict create cell $cell corner $corner_name vdd $vdd netlist [file normalize $netlist] \
+        name fn_$corner_name dir $rundir victim [llength $extra]]
     return [list [join $L \n] $info]
 }
 
@@ -230,34 +277,39 @@ proc ::gravik::function::peak_times {log} {
 }
 
 # Reduce the measures of one corner. Returns a dict:
-#   corner vdd rows: list of dicts {case Ct A B C exp f fv fd fdv vpre vpk
-#   tpk vset tfi}  (voltages in V, times in ns from the case's t_in;
-#   tfi is "" where F is not expected to rise)
+#   corner vdd rows: list of dicts {case levels exp exp_rest f fv fd fdv
+#   and, for a crosstalk cell, vpre vpk tpk vset tfi}  (voltages in V,
+#   times in ns from the case's t_in; tfi is "" where the output is not
+#   expected to rise); levels: dict case pin -> level
 proc ::gravik::function::reduce {info res} {
-    variable edge_ns
+    set cell [dict get $info cell]
     set vdd [dict get $info vdd]
-    set pk [peak_times [file join [dict get $info dir] [dict get $info name].log]]
+    set victim [dict get $info victim]
+    if {$victim} { set pk [peak_times [file join [dict get $info dir] [dict get $info name].log]] }
     set rows {}
     set i 0
-    foreach case [cases] {
-        lassign $case ct a b c
-        set r [dict create case $i Ct $ct A $a B $b C $c exp [expected $case]]
+    set rest [expected_rest $cell]
+    foreach case [cases $cell] {
+        set r [dict create case $i exp [expected $cell $case] exp_rest $rest]
+        foreach p [::gravik::cells::get $cell case_pins] v $case { dict set r $p $v; dict set r levels $p $v }
         set fv [dict get $res c${i}_f]
         set fdv [dict get $res c${i}_fd]
         dict set r fv $fv
         dict set r f [classify $fv $vdd]
         dict set r fdv $fdv
         dict set r fd [classify $fdv $vdd]
-        set ti [at $i t_in]
-        dict set r vpre [dict get $res c${i}_vpre]
-        dict set r vpk [dict get $res c${i}_vpk]
-        if {![dict exists $pk c${i}_vpk]} { error "gravik: no time for the Vi peak of case $i" }
-        dict set r tpk [expr {[dict get $pk c${i}_vpk] * 1e9 - $ti}]
-        dict set r vset [dict get $res c${i}_vset]
-        if {[dict exists $res c${i}_tfi]} {
-            dict set r tfi [expr {[dict get $res c${i}_tfi] * 1e9 - $ti}]
-        } else {
-            dict set r tfi ""
+        if {$victim} {
+            set ti [at $i t_in]
+            dict set r vpre [dict get $res c${i}_vpre]
+            dict set r vpk [dict get $res c${i}_vpk]
+            if {![dict exists $pk c${i}_vpk]} { error "gravik: no time for the victim peak of case $i" }
+            dict set r tpk [expr {[dict get $pk c${i}_vpk] * 1e9 - $ti}]
+            dict set r vset [dict get $res c${i}_vset]
+            if {[dict exists $res c${i}_tfi]} {
+                dict set r tfi [expr {[dict get $res c${i}_tfi] * 1e9 - $ti}]
+            } else {
+                dict set r tfi ""
+            }
         }
         lappend rows $r
         incr i
@@ -266,19 +318,19 @@ proc ::gravik::function::reduce {info res} {
 }
 
 # One corner: run the transient and return the reduced dict (see reduce).
-proc ::gravik::function::run {netlist corner rundir} {
-    lassign [deck $netlist $corner $rundir] d info
+proc ::gravik::function::run {cell netlist corner rundir} {
+    lassign [deck $cell $netlist $corner $rundir] d info
     set res [::gravik::sim::run [dict get $info dir] [dict get $info name] $d]
     return [reduce $info $res]
 }
 
 # Several corners at once: items is a list of {netlist corner}; at most two
 # ngspice runs at a time, each with one thread. Returns a list of dicts.
-proc ::gravik::function::run_corners {items rundir} {
+proc ::gravik::function::run_corners {cell items rundir} {
     set decks {}; set infos {}
     foreach it $items {
         lassign $it nl cn
-        lassign [deck $nl $cn $rundir] d info
+        lassign [deck $cell $nl $cn $rundir] d info
         lappend decks [list [dict get $info dir] [dict get $info name] $d]
         lappend infos $info
     }
@@ -290,32 +342,37 @@ proc ::gravik::function::run_corners {items rundir} {
 
 # ---------------------------------------------------------------- Verilog
 
-# Testbench text for module $cell: the same cycles; inputs change at the
-# middle of their PWL edges; F printed at t_sample and t_dis_sample.
-proc ::gravik::function::testbench {} {
-    variable cell; variable edge_ns; variable period_ns
+# Testbench text for the model of $cell: the same cycles; inputs change at
+# the middle of their PWL edges; the output printed at t_sample and
+# t_dis_sample.
+proc ::gravik::function::testbench {cell} {
+    variable edge_ns; variable period_ns
+    set out [output $cell]
+    set pp [::gravik::cells::protocol_pin $cell]
+    set rest [::gravik::cells::rest_state $cell]
     set L {}
     lappend L "// gravik function gate testbench (written by gravik/function.tcl)" \
         "`timescale 1ns/1ps" "module gravik_function_tb;" \
-        "  reg A = 0, B = 0, C = 0, Ct = 0, Dis = 1;" "  wire F;" \
-        "  $cell dut (.A(A), .B(B), .C(C), .Ct(Ct), .Dis(Dis), .F(F));" \
+        "  reg [join [lmap p [::gravik::cells::inputs $cell] {format "%s = %d" $p [dict get $rest $p]}] {, }];" \
+        "  wire $out;" \
+        "  $cell dut ([join [lmap p [::gravik::cells::signals $cell] {format ".%s(%s)" $p $p}] {, }]);" \
         "  initial begin"
     # events: {time statement}
     set ev {}
     set h [expr {$edge_ns / 2.0}]
     set i 0
-    foreach case [cases] {
-        lappend ev [list [expr {[at $i t_dis_fall] + $h}] "Dis = 0;"]
-        set hp [high_pins $case]
+    foreach case [cases $cell] {
+        if {$pp ne ""} { lappend ev [list [expr {[at $i t_dis_fall] + $h}] "$pp = 0;"] }
+        set hp [high_pins $cell $case]
         if {[llength $hp]} {
             set s ""; foreach p $hp { append s "$p = 1; " }
             lappend ev [list [expr {[at $i t_in] + $h}] [string trim $s]]
             set s ""; foreach p $hp { append s "$p = 0; " }
             lappend ev [list [expr {[at $i t_in_fall] + $h}] [string trim $s]]
         }
-        lappend ev [list [at $i t_sample] "\$display(\"CASE $i EVAL %b\", F);"]
-        lappend ev [list [expr {[at $i t_dis_rise] + $h}] "Dis = 1;"]
-        lappend ev [list [at $i t_dis_sample] "\$display(\"CASE $i DIS %b\", F);"]
+        lappend ev [list [at $i t_sample] "\$display(\"CASE $i EVAL %b\", $out);"]
+        if {$pp ne ""} { lappend ev [list [expr {[at $i t_dis_rise] + $h}] "$pp = 1;"] }
+        lappend ev [list [at $i t_dis_sample] "\$display(\"CASE $i DIS %b\", $out);"]
         incr i
     }
     set ev [lsort -real -index 0 $ev]
@@ -331,15 +388,15 @@ proc ::gravik::function::testbench {} {
     return [join $L \n]
 }
 
-# Simulate the Verilog model. Returns a list of 16 dicts {f fd} with
-# values 0, 1 or "undecided" (x or z). Any tool failure is an error.
-proc ::gravik::function::verilog {vmodel rundir} {
+# Simulate the Verilog model. Returns a list of dicts {f fd}, one per case,
+# with values 0, 1 or "undecided" (x or z). Any tool failure is an error.
+proc ::gravik::function::verilog {cell vmodel rundir} {
     ::gravik::util::need_tool iverilog
     ::gravik::util::need_tool vvp
     if {![file exists $vmodel]} { error "gravik: no Verilog model $vmodel" }
     set rundir [file normalize $rundir]
     file mkdir $rundir
-    set tb [::gravik::util::writefile [file join $rundir function_tb.v] [testbench]]
+    set tb [::gravik::util::writefile [file join $rundir function_tb.v] [testbench $cell]]
     set exe [file join $rundir function_tb.vvp]
     file delete -force $exe
     if {[catch {exec iverilog -gspecify -o $exe $tb [file normalize $vmodel] 2>@1} msg]} {
@@ -368,7 +425,7 @@ proc ::gravik::function::verilog {vmodel rundir} {
     }
     if {!$done} { error "gravik: the Verilog simulation did not finish" }
     set rows {}
-    for {set i 0} {$i < 16} {incr i} {
+    for {set i 0} {$i < [llength [cases $cell]]} {incr i} {
         foreach k {f fd} {
             if {![dict exists $got $i $k]} { error "gravik: Verilog case $i: no $k sample" }
         }
@@ -381,36 +438,42 @@ proc ::gravik::function::verilog {vmodel rundir} {
 
 # Compare corner results (list of reduce dicts) and Verilog rows. Returns
 # {ok failures} where failures is a list of text lines.
-proc ::gravik::function::compare {corners vrows} {
+proc ::gravik::function::compare {cell corners vrows} {
     set fails {}
-    if {[llength $vrows] != 16} { lappend fails "Verilog: [llength $vrows] cases, expected 16" }
+    set cs [cases $cell]
+    set n [llength $cs]
+    set out [output $cell]
+    set pins [::gravik::cells::get $cell case_pins]
+    set rest [expected_rest $cell]
+    set restname [expr {[::gravik::cells::protocol_pin $cell] ne "" ? "with [::gravik::cells::protocol_pin $cell] high" : "at rest"}]
+    if {[llength $vrows] != $n} { lappend fails "Verilog: [llength $vrows] cases, expected $n" }
     foreach cr $corners {
-        if {[llength [dict get $cr rows]] != 16} {
-            lappend fails "[dict get $cr corner]: [llength [dict get $cr rows]] cases, expected 16"
+        if {[llength [dict get $cr rows]] != $n} {
+            lappend fails "[dict get $cr corner]: [llength [dict get $cr rows]] cases, expected $n"
         }
     }
     set i 0
-    foreach case [cases] {
-        set exp [expected $case]
-        set what "case $i (Ct A B C = [join $case {}])"
+    foreach case $cs {
+        set exp [expected $cell $case]
+        set what "case $i ([join $pins { }] = [join $case {}])"
         foreach cr $corners {
             set r [lindex [dict get $cr rows] $i]
             if {$r eq ""} continue
             set cn [dict get $cr corner]
             if {[dict get $r f] ne $exp} {
-                lappend fails "$what: ngspice $cn F=[dict get $r f] ([format %.3f [dict get $r fv]] V), expected $exp"
+                lappend fails "$what: ngspice $cn $out=[dict get $r f] ([format %.3f [dict get $r fv]] V), expected $exp"
             }
-            if {[dict get $r fd] ne 0} {
-                lappend fails "$what: ngspice $cn F with Dis high=[dict get $r fd] ([format %.3f [dict get $r fdv]] V), expected 0"
+            if {[dict get $r fd] ne $rest} {
+                lappend fails "$what: ngspice $cn $out $restname=[dict get $r fd] ([format %.3f [dict get $r fdv]] V), expected $rest"
             }
         }
         set v [lindex $vrows $i]
         if {$v ne ""} {
             if {[dict get $v f] ne $exp} {
-                lappend fails "$what: Verilog F=[dict get $v f], expected $exp"
+                lappend fails "$what: Verilog $out=[dict get $v f], expected $exp"
             }
-            if {[dict get $v fd] ne 0} {
-                lappend fails "$what: Verilog F with Dis high=[dict get $v fd], expected 0"
+            if {[dict get $v fd] ne $rest} {
+                lappend fails "$what: Verilog $out $restname=[dict get $v fd], expected $rest"
             }
         }
         incr i
@@ -421,29 +484,31 @@ proc ::gravik::function::compare {corners vrows} {
 # The gate. netlists: dict rc -> extracted netlist (the RC styles of the
 # liberty corners); vmodel: the Verilog model. Returns a dict
 # {ok failures corners verilog table victims}.
-proc ::gravik::function::gate {netlists vmodel rundir} {
+proc ::gravik::function::gate {cell netlists vmodel rundir} {
     set items {}
     foreach cn [dict keys [::gravik::cfg liberty corners]] {
         set rc [dict get [corner $cn] rc]
         if {![dict exists $netlists $rc]} { error "gravik: no netlist for RC style $rc (corner $cn)" }
         lappend items [list [dict get $netlists $rc] $cn]
     }
-    set corners [run_corners $items $rundir]
-    set vrows [verilog $vmodel [file join $rundir verilog]]
-    lassign [compare $corners $vrows] ok fails
+    set corners [run_corners $cell $items $rundir]
+    set vrows [verilog $cell $vmodel [file join $rundir verilog]]
+    lassign [compare $cell $corners $vrows] ok fails
+    set victims [expr {[llength [probed $cell]] ? [format_victims $cell $corners] : ""}]
     return [dict create ok $ok failures $fails corners $corners verilog $vrows \
-        table [format_table $corners $vrows] victims [format_victims $corners]]
+        table [format_table $cell $corners $vrows] victims $victims]
 }
 
-proc ::gravik::function::format_table {corners vrows} {
-    set head [format "%-4s %2s %1s %1s %1s %3s" case Ct A B C exp]
-    foreach cr $corners { append head [format " | %-22s" "[dict get $cr corner] F (V)"] }
-    append head " | Verilog | Dis-high F (ngspice..., Verilog)"
-    set out "$head\n"
+proc ::gravik::function::format_table {cell corners vrows} {
+    set pins [::gravik::cells::get $cell case_pins]
+    set out [output $cell]
+    set head [format "%-4s %s %3s" case [join [lmap p $pins {format %2s $p}] { }] exp]
+    foreach cr $corners { append head [format " | %-22s" "[dict get $cr corner] $out (V)"] }
+    append head " | Verilog | rest-state $out (ngspice..., Verilog)"
+    set text "$head\n"
     set i 0
-    foreach case [cases] {
-        lassign $case ct a b c
-        set line [format "%-4d %2d %1d %1d %1d %3d" $i $ct $a $b $c [expected $case]]
+    foreach case [cases $cell] {
+        set line [format "%-4d %s %3d" $i [join [lmap v $case {format %2d $v}] { }] [expected $cell $case]]
         set dl {}
         foreach cr $corners {
             set r [lindex [dict get $cr rows] $i]
@@ -454,31 +519,33 @@ proc ::gravik::function::format_table {corners vrows} {
         append line [format " | %-7s" [expr {$v eq "" ? "-" : [dict get $v f]}]]
         lappend dl [expr {$v eq "" ? "-" : [dict get $v fd]}]
         append line " | [join $dl { }]"
-        append out "$line\n"
+        append text "$line\n"
         incr i
     }
-    return $out
+    return $text
 }
 
-# Victim levels of the three worst sets (and the rows they come from).
-proc ::gravik::function::victim_sets {} {
-    return [list {A B C} {A B} {Ct}]
+# The victim levels printed: every pin set of weight k and k-1.
+proc ::gravik::function::victim_sets {cell} {
+    set w [::gravik::cells::get $cell weights]
+    set k [::gravik::cells::get $cell k]
+    return [concat [::gravik::margin::sets_of_weight $w $k] [::gravik::margin::sets_of_weight $w [expr {$k - 1}]]]
 }
 # Row of the case whose high pins are $set (an unordered pin list).
-proc ::gravik::function::row_of_set {cr set} {
+proc ::gravik::function::row_of_set {cell cr set} {
     foreach r [dict get $cr rows] {
-        set hp [high_pins [list [dict get $r Ct] [dict get $r A] [dict get $r B] [dict get $r C]]]
+        set hp [lmap p [::gravik::cells::get $cell case_pins] { if {[dict get $r $p]} { set p } else continue }]
         if {[lsort $hp] eq [lsort $set]} { return $r }
     }
     error "gravik: no case with exactly {$set} high"
 }
 
-proc ::gravik::function::format_victims {corners} {
+proc ::gravik::function::format_victims {cell corners} {
     set out [format "%-13s %-6s %9s %10s %10s %11s %11s\n" corner set \
         Vi_pre/mV Vi_peak/mV t_peak/ps Vi_settl/mV t_FI/ps]
     foreach cr $corners {
-        foreach s [victim_sets] {
-            set r [row_of_set $cr $s]
+        foreach s [victim_sets $cell] {
+            set r [row_of_set $cell $cr $s]
             set tfi [dict get $r tfi]
             append out [format "%-13s %-6s %9.1f %10.1f %10.1f %11.1f %11s\n" \
                 [dict get $cr corner] [join $s {}] [expr {[dict get $r vpre]*1e3}] \
@@ -487,7 +554,7 @@ proc ::gravik::function::format_victims {corners} {
                 [expr {$tfi eq "" ? "-" : [format %.1f [expr {$tfi*1e3}]]}]]
         }
     }
-    append out "(times from the start of the inputs' PWL edge; t_FI: FI falls through VDD/2)\n"
+    append out "(victim and threshold-output nets as the cell description names them; times from the start of the inputs' PWL edge; t_FI: the threshold output falls through VDD/2)\n"
     return $out
 }
 
@@ -495,10 +562,10 @@ proc ::gravik::function::format_victims {corners} {
 
 # Victim levels of one corner for the margin step: dict keyed by the sorted
 # pin set (e.g. "A B C") -> {vpre vpk tpk vset tfi}, for every set of pins.
-proc ::gravik::function::victims {cr} {
+proc ::gravik::function::victims {cell cr} {
     set out [dict create]
     foreach r [dict get $cr rows] {
-        set hp [lsort [high_pins [list [dict get $r Ct] [dict get $r A] [dict get $r B] [dict get $r C]]]]
+        set hp [lsort [lmap p [::gravik::cells::get $cell case_pins] { if {[dict get $r $p]} { set p } else continue }]]
         dict set out $hp [dict filter $r key vpre vpk tpk vset tfi]
     }
     return $out

@@ -286,7 +286,7 @@ namespace eval ::gravik::lef {
         if {$h != $rh} { lappend fails "SIZE height [um $h] is not the row height [um $rh] of site $site" }
         # --- pins: the configured ports, no more, no fewer
         set pins [dict get $m pins]
-        set want [::gravik::cfg ports $cell]
+        set want [::gravik::cells::ports $cell]
         if {[lsort [dict keys $pins]] ne [lsort $want]} {
             lappend fails "pins [lsort [dict keys $pins]] are not the ports [lsort $want]"
         }
@@ -297,7 +297,9 @@ namespace eval ::gravik::lef {
             if {[dict get $p use] eq "SIGNAL"} { lappend signal $pn }
             if {![llength [dict get $p ports]]} { lappend fails "pin $pn has no PORT geometry" }
         }
-        # --- pins inside the cell
+        # --- pins inside the cell (the rails: the description's power and
+        # ground supply pins)
+        set rails [list [::gravik::cells::supply_pin $cell power] [::gravik::cells::supply_pin $cell ground]]
         set ov [nm [::gravik::cfg template nwell_x_overhang]]
         lassign [::gravik::cfg template nwell_y] ny1 ny2
         lassign [::gravik::cfg template vgnd_li1] gl1 -
@@ -309,7 +311,7 @@ namespace eval ::gravik::lef {
                     set box [list 0 0 $w $h]
                 } elseif {$layer in {nwell pwell}} {
                     set box [list [expr {-$ov}] [expr {min(0, [nm $ny1])}] [expr {$w + $ov}] [expr {max($h, [nm $ny2])}]]
-                } elseif {$layer eq "met1" && $pn in {VPWR VGND}} {
+                } elseif {$layer eq "met1" && $pn in $rails} {
                     continue   ;# the rails, checked against the kit below
                 } else {
                     set box [list 0 [nm $gl1] $w [nm $pl2]]
@@ -323,7 +325,7 @@ namespace eval ::gravik::lef {
         # --- rails as the kit's tap cell has them, stretched to the width
         set tap [macro [::gravik::util::hs_lef] [::gravik::cfg template tap_cell]]
         lassign [dict get $tap size] tw
-        foreach rail {VGND VPWR} {
+        foreach rail [lsort $rails] {
             set kit {}
             foreach r [dict get $tap pins $rail ports] {
                 lassign $r layer x1 y1 x2 y2

@@ -1,6 +1,8 @@
-# Liberty characterization of the crosstalk cells (gate 6, Liberty part).
+# Liberty characterization of the library's cells (gate 6, Liberty part),
+# from each cell's description (gravik/cells.tcl): its inputs, output,
+# function, supply pins and arcs with the stimulus each arc needs.
 #
-# ::gravik::liberty::generate corner netlist out ?area?
+# ::gravik::liberty::generate cell corner netlist out ?area?
 #   simulates the extracted netlist (ngspice, one deck per corner, one
 #   thread) and writes an NLDM Liberty file.
 # ::gravik::liberty::parse / flatten / compare
@@ -10,28 +12,39 @@
 #
 # Measurement conventions (also written into each .lib header):
 #  * slews are measured between slew_lower_pct and slew_upper_pct of VDD, the
-#    delay between the delay_pct crossings of input and output;
+#    delay between the delay_pct crossings of input and output (negative
+#    when a skewed cell's output crosses first: the low-trip inverter on a
+#    slow rising input; an output that crosses before the input's edge
+#    begins is an error);
 #  * an input ramp is linear, its 0-100 % time is slew / (upper-lower);
-#  * rise arcs A,B,C,Ct -> F follow the cell protocol: Dis falls, the side
-#    inputs of the `when` state rise, then the related pin rises;
-#  * the Dis -> F fall arc is simulated from the state with every input high
-#    (A B C Ct = 1: the victim Vi at its highest, the slowest discharge); the
-#    arc has no `when` and the table is the worst case over the states;
+#  * the stimulus of an arc (the description's `stimulus`):
+#    - evaluate (a cell with the discharge protocol): the protocol pin
+#      falls, the side inputs of the `when` state rise, then the related pin
+#      rises; the protocol pin rises again (reset) and the inputs fall;
+#    - reset: from the state with the arc's `state` inputs high, the
+#      protocol pin rises (the victim at its highest, the slowest
+#      discharge); the arc has no `when` and the table is the worst case
+#      over the states;
+#    - static: the `when` inputs held from the start, the related pin
+#      rises (or, for its fall edge, starts high and falls), and returns
+#      after the energy window;
 #  * internal energy of an arc = supply energy in the window minus the static
 #    (leakage) power of the state before / after the related input's 50 %
 #    crossing, minus C_load*VDD^2 for an output rise (that energy is the
 #    switching energy the analysis tool adds); units pJ (1 V x 1 pF);
 #  * pin capacitance = charge the input source delivers during its edge / VDD:
-#    rise_capacitance from the rise arcs (related pin rising while Vi floats),
-#    fall_capacitance from the reset (inputs falling while Dis holds Vi);
-#    capacitance = the larger; maximum over every simulation of that edge;
-#  * leakage_power per state (17 states: Dis=1 with all inputs low, and every
-#    subset of A B C Ct risen with Dis=0), average VPWR power in a window
-#    after the state settled; cell_leakage_power = the mean over the states.
+#    rise_capacitance from the rising edges of the pin, fall_capacitance
+#    from its falling edges (evaluate arcs: the inputs falling at the reset
+#    while the protocol pin holds the victim; the protocol pin: its fall
+#    before the reset arc); capacitance = the larger; the greatest over
+#    every simulation of that edge;
+#  * leakage_power per state (the discharge protocol: the protocol pin high
+#    with every input low, and every set of the other inputs risen with it
+#    low; otherwise every set of the inputs), average power of the power
+#    supply pin in a window after the state settled; cell_leakage_power =
+#    the mean over the states.
 namespace eval ::gravik::liberty {
     namespace export *
-    variable cell gravik__and3or3_1
-    variable inputs {A B C Ct Dis}
     # Stimulus timeline (ns) and the slew of the non-related inputs (ns,
     # lower-upper). These are stimulus choices, not limits.
     variable side_slew_ns 0.1
@@ -45,23 +58,13 @@ namespace eval ::gravik::liberty {
     variable t_dis_win_end 5.6
     variable t_dis_in_fall 6.0
     variable t_stop 7.0
+    # a static arc's related pin returns here (after the energy window), so
+    # that a weak output edge settles before the end sample
+    variable t_static_return 4.8
     variable t_static 0.2
     variable leak_from 5.5
     variable leak_to 6.9
     variable max_step_ps 2
-    # Timing arcs: related pin, side inputs that are high (the `when`
-    # state), and the Liberty when string.
-    variable rise_arcs {
-        {A  {Ct}     "Ct&!B&!C"}
-        {A  {B C}    "!Ct&B&C"}
-        {B  {Ct}     "Ct&!A&!C"}
-        {B  {A C}    "!Ct&A&C"}
-        {C  {Ct}     "Ct&!A&!B"}
-        {C  {A B}    "!Ct&A&B"}
-        {Ct {A}      "A&!B&!C"}
-    }
-    # state of the Dis -> F fall arc (inputs high); see the header comment
-    variable fall_state {A B C Ct}
     # table point of the Verilog model's specify delays (ns, pF)
     variable verilog_point {0.1 0.005}
 }
@@ -78,16 +81,22 @@ proc ::gravik::liberty::corner {name} {
 proc ::gravik::liberty::corners {} {
     return [dict keys [::gravik::cfg liberty corners]]
 }
+# The cell's one output (a cell with several outputs is not characterized yet).
+proc ::gravik::liberty::output {cell} {
+    set o [::gravik::cells::outputs $cell]
+    if {[llength $o] != 1} { error "gravik: Liberty characterization reads one output; $cell has {$o}" }
+    return [lindex $o 0]
+}
 # Extracted netlist of the cell for an RC style (made by the extract step).
-proc ::gravik::liberty::netlist_path {rc {cell gravik__and3or3_1}} {
+proc ::gravik::liberty::netlist_path {rc cell} {
     return [file join $::gravik::root build extract $cell $rc $cell.spice]
 }
-# Build the cell from its Magic script and extract it at the RC styles of
-# the Liberty corners into $dir (build/liberty/<tag>/netlists): the cell's
+# Build the cell from its Magic script (default the lab's reference) and
+# extract it at the RC styles of the Liberty corners into $dir: the cell's
 # current layout, not whatever an earlier run left in build/extract.
 # Returns a dict corner -> netlist path.
-proc ::gravik::liberty::fresh_netlists {dir {script {}} {cell gravik__and3or3_1}} {
-    if {$script eq ""} { set script [file join $::gravik::root labs and3or3 reference.tcl] }
+proc ::gravik::liberty::fresh_netlists {dir cell {script {}}} {
+    if {$script eq ""} { set script [::gravik::cells::path $cell script] }
     set cdir [file join $dir cell]
     ::gravik::template::build $script $cell $cdir
     set gds [file join $cdir $cell.gds]
@@ -103,17 +112,17 @@ proc ::gravik::liberty::fresh_netlists {dir {script {}} {cell gravik__and3or3_1}
     return $out
 }
 # Cell area in um2: the SIZE of the cell's LEF (views/lef), the only source.
-proc ::gravik::liberty::cell_area {{cell gravik__and3or3_1}} {
+proc ::gravik::liberty::cell_area {cell} {
     return [lef_area [lef_path $cell] $cell]
 }
-proc ::gravik::liberty::lib_path {corner {cell gravik__and3or3_1}} {
+proc ::gravik::liberty::lib_path {corner cell} {
     return [file join $::gravik::root views lib ${cell}__$corner.lib]
 }
-proc ::gravik::liberty::lef_path {{cell gravik__and3or3_1}} {
+proc ::gravik::liberty::lef_path {cell} {
     return [file join $::gravik::root views lef $cell.lef]
 }
 # Cell area (um2) from the SIZE of the cell's LEF macro.
-proc ::gravik::liberty::lef_area {lef {cell gravik__and3or3_1}} {
+proc ::gravik::liberty::lef_area {lef cell} {
     if {![file exists $lef]} { error "gravik: no LEF $lef for the cell area" }
     set t [::gravik::util::readfile $lef]
     if {![regexp "MACRO\\s+$cell\\M(.*?)END\\s+$cell\\M" $t -> body]} {
@@ -130,20 +139,47 @@ proc ::gravik::liberty::ramp_ns {slew_ns} {
     set hi [::gravik::cfg liberty slew_upper_pct]
     return [expr {$slew_ns / (($hi - $lo) / 100.0)}]
 }
+# A Liberty `when` of the form "X&!Y&Z" as a dict pin -> level.
+proc ::gravik::liberty::when_levels {when} {
+    set out [dict create]
+    if {$when eq ""} { return $out }
+    foreach t [split $when &] {
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $t -> neg p]} { error "gravik: when '$when': term '$t' is not read" }
+        dict set out $p [expr {$neg eq "" ? 1 : 0}]
+    }
+    return $out
+}
+# The arc's output edge for a related edge: positive_unate keeps it,
+# negative_unate inverts it.
+proc ::gravik::liberty::out_edge {arc rel_edge} {
+    switch -- [dict get $arc sense] {
+        positive_unate { return $rel_edge }
+        negative_unate { return [expr {$rel_edge eq "rise" ? "fall" : "rise"}] }
+    }
+    error "gravik: arc sense '[dict get $arc sense]' is not read"
+}
 
 # ---------------------------------------------------------------- deck
 
-# One instance of the cell with its own sources. $edges: dict pin -> list of
-# {t_start_ns ramp_ns to_level(0/1)} in time order; a pin starts at its
-# initial level (1 for Dis, 0 for the others).
-proc ::gravik::liberty::instance {k ports vdd load_pf edges {cell {}}} {
-    if {$cell eq ""} { set cell $::gravik::liberty::cell }
+# One instance of the cell with its own sources. $init: dict input -> level
+# at t=0; $edges: dict pin -> list of {t_start_ns ramp_ns to_level(0/1)}
+# in time order; $sub: the subcircuit instantiated (default the cell; a
+# circuit with the cell's ports, e.g. a kit equivalent).
+proc ::gravik::liberty::instance {cell k ports vdd load_pf init edges {sub ""}} {
+    if {$sub eq ""} { set sub $cell }
     set lines {}
-    set map [dict create VGND 0 VNB 0 VPB vp$k VPWR vp$k F f$k]
-    foreach p {A B C Ct Dis} {
+    set out [output $cell]
+    set map [dict create $out f$k]
+    foreach p $ports {
+        switch -- [::gravik::cells::supply_node $cell $p] {
+            vdd { dict set map $p vp$k }
+            0 { dict set map $p 0 }
+        }
+    }
+    foreach p [::gravik::cells::inputs $cell] {
         set n [string tolower $p]$k
         dict set map $p $n
-        set lvl [expr {$p eq "Dis" ? 1 : 0}]
+        set lvl [dict get $init $p]
         set pwl [list 0 [fmt [expr {$lvl * $vdd}]]]
         if {[dict exists $edges $p]} {
             foreach e [dict get $edges $p] {
@@ -161,25 +197,85 @@ proc ::gravik::liberty::instance {k ports vdd load_pf edges {cell {}}} {
         if {![dict exists $map $p]} { error "gravik: unexpected port $p of $cell" }
         lappend conn [dict get $map $p]
     }
-    lappend lines "X$k [join $conn { }] $cell"
+    lappend lines "X$k [join $conn { }] $sub"
     lappend lines "Cl$k f$k 0 [fmt [expr {$load_pf * 1e-12}]]"
     return [join $lines \n]
 }
 
+# The stimulus of one arc simulation: dict init edges t0 t1 (the energy
+# window), tmid (the related pin's delay_pct crossing), samples {t0 t1 t2}
+# levels (dict input -> level at each sample time), fallpins (pins whose
+# fall charge is measured at t_fall), t_fall, rel_edge, out_edge.
+proc ::gravik::liberty::stimulus {cell arc rel_edge s} {
+    foreach v {side_slew_ns t_dis_fall t_side t_rel t_win_end t_reset t_in_fall
+               t_dis_rel t_dis_win_end t_dis_in_fall t_stop t_static_return} { variable $v; set $v [set $v] }
+    set dpct [expr {[::gravik::cfg liberty delay_pct] / 100.0}]
+    set sr [ramp_ns $side_slew_ns]
+    set r [ramp_ns $s]
+    set rel [dict get $arc related]
+    set init [::gravik::cells::rest_state $cell]
+    set pp [::gravik::cells::protocol_pin $cell]
+    set st [dict get $arc stimulus]
+    set edges [dict create]
+    switch -- $st {
+        evaluate {
+            if {$pp eq "" || $rel_edge ne "rise"} { error "gravik: evaluate arc of $cell needs the discharge protocol and a rising pin" }
+            set side [dict keys [dict filter [when_levels [dict get $arc when]] value 1]]
+            dict set edges $pp [list [list $t_dis_fall $sr 0] [list $t_reset $sr 1]]
+            foreach p $side { dict set edges $p [list [list $t_side $sr 1] [list $t_in_fall $sr 0]] }
+            dict set edges $rel [list [list $t_rel $r 1] [list $t_in_fall $sr 0]]
+            set t0 $t_rel; set t1 $t_win_end
+            set before [dict merge $init [dict create $pp 0] [when_levels [dict get $arc when]] [dict create $rel 0]]
+            set after [dict merge $before [dict create $rel 1]]
+            set fallpins [concat $side [list $rel]]
+            set t_fall $t_in_fall; set fall_ramp $sr
+        }
+        reset {
+            if {$rel ne $pp || $rel_edge ne "rise"} { error "gravik: reset arc of $cell must be its protocol pin rising" }
+            set state [dict get $arc state]
+            dict set edges $pp [list [list $t_dis_fall $sr 0] [list $t_dis_rel $r 1]]
+            foreach p $state { dict set edges $p [list [list $t_side $sr 1] [list $t_dis_in_fall $sr 0]] }
+            set t0 $t_dis_rel; set t1 $t_dis_win_end
+            set before $init
+            foreach p $state { dict set before $p 1 }
+            dict set before $pp 0
+            set after [dict merge $before [dict create $pp 1]]
+            set fallpins [list $pp]
+            set t_fall $t_dis_fall; set fall_ramp $sr
+        }
+        static {
+            if {$pp ne ""} { error "gravik: static arc of $cell, which has a protocol pin" }
+            set w [when_levels [dict get $arc when]]
+            set init [dict merge $init $w]
+            set from [expr {$rel_edge eq "rise" ? 0 : 1}]
+            dict set init $rel $from
+            dict set edges $rel [list [list $t_rel $r [expr {1 - $from}]] [list $t_static_return $sr $from]]
+            set t0 $t_rel; set t1 $t_win_end
+            set before $init
+            set after [dict merge $init [dict create $rel [expr {1 - $from}]]]
+            set fallpins {}
+            set t_fall $t_static_return; set fall_ramp $sr
+        }
+        default { error "gravik: arc stimulus '$st'" }
+    }
+    return [dict create init $init edges $edges t0 $t0 t1 $t1 tmid [expr {$t0 + $r * $dpct}] \
+        ramp $r before $before after $after fallpins $fallpins t_fall $t_fall fall_ramp $fall_ramp \
+        rel_edge $rel_edge out_edge [out_edge $arc $rel_edge]]
+}
+
 # Build the characterization deck for a corner from a netlist. Returns
 # {deck jobs} where jobs describes what each instance measures.
-proc ::gravik::liberty::deck {corner_name netlist} {
-    variable cell
-    variable rise_arcs; variable fall_state
-    foreach v {side_slew_ns t_dis_fall t_side t_rel t_win_end t_reset t_in_fall
-               t_dis_rel t_dis_win_end t_dis_in_fall t_stop t_static
-               leak_from leak_to max_step_ps} { variable $v; set $v [set $v] }
+proc ::gravik::liberty::deck {cell corner_name netlist} {
+    foreach v {side_slew_ns t_dis_fall t_side t_stop t_static leak_from leak_to max_step_ps} {
+        variable $v; set $v [set $v]
+    }
     set c [corner $corner_name]
     set vdd [dict get $c vdd]
     set ports [::gravik::sim::subckt_ports $netlist $cell]
-    foreach p {A B C Ct Dis VGND VNB VPB VPWR F} {
+    foreach p [::gravik::cells::ports $cell] {
         if {$p ni $ports} { error "gravik: $netlist: .subckt $cell lacks port $p" }
     }
+    set out [output $cell]
     set idx1 [::gravik::cfg liberty index_1_ns]
     set idx2 [::gravik::cfg liberty index_2_pf]
     set dpct [expr {[::gravik::cfg liberty delay_pct] / 100.0}]
@@ -193,74 +289,62 @@ proc ::gravik::liberty::deck {corner_name netlist} {
     set meas {}
     set jobs {}
     set k 0
-    # --- rise arcs
-    foreach arc $rise_arcs {
-        lassign $arc rel side when
-        foreach s $idx1 {
-            foreach l $idx2 {
-                incr k
-                set r [ramp_ns $s]
-                set edges [dict create Dis [list [list $t_dis_fall $sr 0] [list $t_reset $sr 1]]]
-                foreach p $side { dict set edges $p [list [list $t_side $sr 1] [list $t_in_fall $sr 0]] }
-                dict set edges $rel [list [list $t_rel $r 1] [list $t_in_fall $sr 0]]
-                lappend body [instance $k $ports $vdd $l $edges]
-                set n [string tolower $rel]$k
-                set tm [expr {$t_rel + $r * $dpct}]
-                lappend meas \
-                    ".meas tran m${k}_d trig v($n) val=$vd rise=1 targ v(f$k) val=$vd rise=1" \
-                    ".meas tran m${k}_tr trig v(f$k) val=$vl rise=1 targ v(f$k) val=$vh rise=1" \
-                    ".meas tran m${k}_f0 find v(f$k) at=[fmt ${t_rel}e-9]" \
-                    ".meas tran m${k}_f1 find v(f$k) at=[fmt ${t_win_end}e-9]" \
-                    ".meas tran m${k}_f2 find v(f$k) at=[fmt [expr {$t_stop - 0.05}]e-9]" \
-                    ".meas tran m${k}_q integ i(vdd$k) from=[fmt ${t_rel}e-9] to=[fmt ${t_win_end}e-9]" \
-                    ".meas tran m${k}_ib avg i(vdd$k) from=[fmt [expr {$t_rel - $t_static}]e-9] to=[fmt ${t_rel}e-9]" \
-                    ".meas tran m${k}_ia avg i(vdd$k) from=[fmt [expr {$t_win_end - $t_static}]e-9] to=[fmt ${t_win_end}e-9]" \
-                    ".meas tran m${k}_qr integ i(v$n) from=[fmt ${t_rel}e-9] to=[fmt [expr {$t_rel + $r + 0.5}]e-9]"
-                set fallpins [concat $side [list $rel]]
-                foreach p $fallpins {
-                    set pn [string tolower $p]$k
-                    lappend meas ".meas tran m${k}_qf_[string tolower $p] integ i(v$pn) from=[fmt ${t_in_fall}e-9] to=[fmt [expr {$t_in_fall + $sr + 0.5}]e-9]"
+    foreach arc [::gravik::cells::get $cell arcs] {
+        set rel [dict get $arc related]
+        if {[dict get $arc out] ne $out} { error "gravik: arc to [dict get $arc out], not the output $out" }
+        foreach e [dict get $arc edges] {
+            foreach s $idx1 {
+                foreach l $idx2 {
+                    incr k
+                    set st [stimulus $cell $arc $e $s]
+                    lappend body [instance $cell $k $ports $vdd $l [dict get $st init] [dict get $st edges]]
+                    set n [string tolower $rel]$k
+                    set oe [dict get $st out_edge]
+                    set t0 [dict get $st t0]; set t1 [dict get $st t1]
+                    set r [dict get $st ramp]
+                    if {$oe eq "rise"} {
+                        set slew "trig v(f$k) val=$vl rise=1 targ v(f$k) val=$vh rise=1"
+                    } else {
+                        set slew "trig v(f$k) val=$vh fall=1 targ v(f$k) val=$vl fall=1"
+                    }
+                    lappend meas \
+                        ".meas tran m${k}_d trig v($n) val=$vd $e=1 targ v(f$k) val=$vd $oe=1" \
+                        ".meas tran m${k}_tr $slew" \
+                        ".meas tran m${k}_f0 find v(f$k) at=[fmt ${t0}e-9]" \
+                        ".meas tran m${k}_f1 find v(f$k) at=[fmt ${t1}e-9]" \
+                        ".meas tran m${k}_f2 find v(f$k) at=[fmt [expr {$t_stop - 0.05}]e-9]" \
+                        ".meas tran m${k}_q integ i(vdd$k) from=[fmt ${t0}e-9] to=[fmt ${t1}e-9]" \
+                        ".meas tran m${k}_ib avg i(vdd$k) from=[fmt [expr {$t0 - $t_static}]e-9] to=[fmt ${t0}e-9]" \
+                        ".meas tran m${k}_ia avg i(vdd$k) from=[fmt [expr {$t1 - $t_static}]e-9] to=[fmt ${t1}e-9]" \
+                        ".meas tran m${k}_qr integ i(v$n) from=[fmt ${t0}e-9] to=[fmt [expr {$t0 + $r + 0.5}]e-9]"
+                    set tf [dict get $st t_fall]
+                    set span [expr {[dict get $arc stimulus] eq "reset" ? 0.3 : 0.5}]
+                    foreach p [dict get $st fallpins] {
+                        set pn [string tolower $p]$k
+                        lappend meas ".meas tran m${k}_qf_[string tolower $p] integ i(v$pn) from=[fmt ${tf}e-9] to=[fmt [expr {$tf + [dict get $st fall_ramp] + $span}]e-9]"
+                    }
+                    lappend jobs [dict create k $k type arc arc $arc rel $rel when [dict get $arc when] \
+                        slew $s load $l tmid [dict get $st tmid] t0 $t0 t1 $t1 fallpins [dict get $st fallpins] \
+                        rel_edge $e out_edge $oe before [dict get $st before] after [dict get $st after]]
                 }
-                lappend jobs [dict create k $k type rise rel $rel side $side when $when \
-                    slew $s load $l tmid $tm fallpins $fallpins]
             }
         }
     }
-    # --- Dis -> F fall arc
-    foreach s $idx1 {
-        foreach l $idx2 {
-            incr k
-            set r [ramp_ns $s]
-            set edges [dict create Dis [list [list $t_dis_fall $sr 0] [list $t_dis_rel $r 1]]]
-            foreach p $fall_state { dict set edges $p [list [list $t_side $sr 1] [list $t_dis_in_fall $sr 0]] }
-            lappend body [instance $k $ports $vdd $l $edges]
-            set tm [expr {$t_dis_rel + $r * $dpct}]
-            lappend meas \
-                ".meas tran m${k}_d trig v(dis$k) val=$vd rise=1 targ v(f$k) val=$vd fall=1" \
-                ".meas tran m${k}_tr trig v(f$k) val=$vh fall=1 targ v(f$k) val=$vl fall=1" \
-                ".meas tran m${k}_f0 find v(f$k) at=[fmt ${t_dis_rel}e-9]" \
-                ".meas tran m${k}_f1 find v(f$k) at=[fmt ${t_dis_win_end}e-9]" \
-                ".meas tran m${k}_f2 find v(f$k) at=[fmt [expr {$t_stop - 0.05}]e-9]" \
-                ".meas tran m${k}_q integ i(vdd$k) from=[fmt ${t_dis_rel}e-9] to=[fmt ${t_dis_win_end}e-9]" \
-                ".meas tran m${k}_ib avg i(vdd$k) from=[fmt [expr {$t_dis_rel - $t_static}]e-9] to=[fmt ${t_dis_rel}e-9]" \
-                ".meas tran m${k}_ia avg i(vdd$k) from=[fmt [expr {$t_dis_win_end - $t_static}]e-9] to=[fmt ${t_dis_win_end}e-9]" \
-                ".meas tran m${k}_qr integ i(vdis$k) from=[fmt ${t_dis_rel}e-9] to=[fmt [expr {$t_dis_rel + $r + 0.5}]e-9]" \
-                ".meas tran m${k}_qf_dis integ i(vdis$k) from=[fmt ${t_dis_fall}e-9] to=[fmt [expr {$t_dis_fall + $sr + 0.3}]e-9]"
-            lappend jobs [dict create k $k type fall rel Dis side $fall_state when {} \
-                slew $s load $l tmid $tm fallpins {}]
-        }
-    }
     # --- leakage states
-    foreach st [leak_states] {
-        lassign $st high disv when
+    set pp [::gravik::cells::protocol_pin $cell]
+    foreach st [leak_states $cell] {
+        lassign $st levels when
         incr k
+        set init [::gravik::cells::rest_state $cell]
         set edges [dict create]
-        if {!$disv} { dict set edges Dis [list [list $t_dis_fall $sr 0]] }
-        foreach p $high { dict set edges $p [list [list $t_side $sr 1]] }
-        lappend body [instance $k $ports $vdd 0 $edges]
+        if {$pp ne "" && ![dict get $levels $pp]} { dict set edges $pp [list [list $t_dis_fall $sr 0]] }
+        dict for {p v} $levels {
+            if {$p ne $pp && $v} { dict set edges $p [list [list $t_side $sr 1]] }
+        }
+        lappend body [instance $cell $k $ports $vdd 0 $init $edges]
         lappend meas ".meas tran m${k}_leak avg i(vdd$k) from=[fmt ${leak_from}e-9] to=[fmt ${leak_to}e-9]" \
             ".meas tran m${k}_f2 find v(f$k) at=[fmt ${leak_to}e-9]"
-        lappend jobs [dict create k $k type leak high $high dis $disv when $when]
+        lappend jobs [dict create k $k type leak levels $levels when $when]
     }
     set deck [join [list \
         "* gravik liberty characterization: $cell corner $corner_name" \
@@ -276,16 +360,30 @@ proc ::gravik::liberty::deck {corner_name netlist} {
     return [list $deck $jobs]
 }
 
-# The 17 leakage states: {high-inputs Dis when}.
-proc ::gravik::liberty::leak_states {} {
-    set out [list [list {} 1 "Dis&!A&!B&!C&!Ct"]]
-    set pins {A B C Ct}
-    for {set m 0} {$m < 16} {incr m} {
-        set high {}; set terms {!Dis}
-        foreach p $pins b {0 1 2 3} {
-            if {$m & (1 << $b)} { lappend high $p; lappend terms $p } else { lappend terms !$p }
+# The leakage states: list of {levels when}, levels a dict input -> 0|1.
+# With the discharge protocol: the protocol pin high with every other input
+# low, then every set of the other inputs with it low; otherwise every set
+# of the inputs. In a `when`, the protocol pin comes first, the others in
+# port order; sets are counted with the first input as the lowest bit.
+proc ::gravik::liberty::leak_states {cell} {
+    set pp [::gravik::cells::protocol_pin $cell]
+    set pins [::gravik::cells::data_inputs $cell]
+    set out {}
+    if {$pp ne ""} {
+        set lv [dict create $pp 1]
+        set terms [list $pp]
+        foreach p $pins { dict set lv $p 0; lappend terms !$p }
+        lappend out [list $lv [join $terms &]]
+    }
+    for {set m 0} {$m < (1 << [llength $pins])} {incr m} {
+        set lv [dict create]; set terms {}
+        if {$pp ne ""} { dict set lv $pp 0; lappend terms !$pp }
+        set b 0
+        foreach p $pins {
+            if {$m & (1 << $b)} { dict set lv $p 1; lappend terms $p } else { dict set lv $p 0; lappend terms !$p }
+            incr b
         }
-        lappend out [list $high 0 [join $terms &]]
+        lappend out [list $lv [join $terms &]]
     }
     return $out
 }
@@ -294,71 +392,88 @@ proc ::gravik::liberty::leak_states {} {
 
 # Run the deck of one corner and reduce the measures to Liberty figures.
 # Returns a dict (see write_lib).
-proc ::gravik::liberty::characterize {corner_name netlist dir} {
-    lassign [deck $corner_name $netlist] deck jobs
+proc ::gravik::liberty::characterize {cell corner_name netlist dir} {
+    lassign [deck $cell $corner_name $netlist] deck jobs
     set res [::gravik::sim::run $dir char_$corner_name $deck]
-    return [reduce $corner_name $jobs $res]
+    return [reduce $cell $corner_name $jobs $res]
 }
 
-proc ::gravik::liberty::reduce {corner_name jobs res} {
-    variable t_rel; variable t_win_end; variable t_dis_rel; variable t_dis_win_end
+proc ::gravik::liberty::reduce {cell corner_name jobs res} {
+    variable t_stop
     set vdd [dict get [corner $corner_name] vdd]
-    set data [dict create corner $corner_name arcs [dict create] cap [dict create] leak {}]
+    set out [output $cell]
+    set rest [::gravik::cells::rest_state $cell]
+    set data [dict create cell $cell corner $corner_name arcs [dict create] cap [dict create] leak {}]
     set rcap [dict create]; set fcap [dict create]
     foreach j $jobs {
         set k [dict get $j k]
         set type [dict get $j type]
         if {$type eq "leak"} {
             set f2 [dict get $res m${k}_f2]
-            set want [expr {[logic [dict get $j high] [dict get $j dis]] ? $vdd : 0.0}]
+            set want [expr {[::gravik::cells::logic $cell $out [dict get $j levels]] ? $vdd : 0.0}]
             if {abs($f2 - $want) > 0.1 * $vdd} {
-                error "gravik: leakage state [dict get $j when]: F=$f2 V, expected [fmt $want] V"
+                error "gravik: leakage state [dict get $j when]: $out=$f2 V, expected [fmt $want] V"
             }
             dict lappend data leak [list [dict get $j when] [expr {-$vdd * [dict get $res m${k}_leak] * 1e9}]]
             continue
         }
-        set f0 [dict get $res m${k}_f0]; set f1 [dict get $res m${k}_f1]; set f2 [dict get $res m${k}_f2]
         set rel [dict get $j rel]
         set s [dict get $j slew]; set l [dict get $j load]
-        if {$type eq "rise"} {
-            if {$f0 > 0.1*$vdd || $f1 < 0.9*$vdd || $f2 > 0.1*$vdd} {
-                error "gravik: arc $rel->F when [dict get $j when] slew $s load $l: F not low before / high after / low after the reset (F=$f0 $f1 $f2 V)"
+        set oe [dict get $j out_edge]; set re [dict get $j rel_edge]
+        # the output before and after the related edge, and after the arc
+        # returned to its start, as the function gives them
+        set w0 [::gravik::cells::logic $cell $out [dict get $j before]]
+        set w1 [::gravik::cells::logic $cell $out [dict get $j after]]
+        set w2 [expr {[dict get [dict get $j arc] stimulus] eq "static" ? $w0 : [::gravik::cells::logic $cell $out $rest]}]
+        if {$w1 != ($oe eq "rise") || $w0 == $w1} {
+            error "gravik: arc $rel->$out when [dict get $j when]: the function gives $out $w0 -> $w1, not a $oe"
+        }
+        set got {}
+        foreach t {f0 f1 f2} w [list $w0 $w1 $w2] {
+            set v [dict get $res m${k}_$t]
+            lappend got $v
+            if {abs($v - $w * $vdd) > 0.1 * $vdd} {
+                error "gravik: arc $rel->$out when [dict get $j when] $re slew $s load $l: $out not $w0 before / $w1 after / $w2 at the end ($out=[join $got { }] V)"
             }
-            set t0 $t_rel; set t1 $t_win_end
-        } else {
-            if {$f0 < 0.9*$vdd || $f1 > 0.1*$vdd || $f2 > 0.1*$vdd} {
-                error "gravik: arc Dis->F slew $s load $l: F not high before / low after (F=$f0 $f1 $f2 V)"
-            }
-            set t0 $t_dis_rel; set t1 $t_dis_win_end
         }
         set d [expr {[dict get $res m${k}_d] * 1e9}]
         set tr [expr {[dict get $res m${k}_tr] * 1e9}]
-        if {$d <= 0 || $tr <= 0} { error "gravik: arc $rel->F non-positive delay/slew ($d, $tr ns)" }
+        # the output crosses after the related pin's edge began: a skewed
+        # cell (a low trip) may cross before the input's delay_pct point,
+        # which is a negative delay, never before the input moved
+        set lead [expr {[dict get $j tmid] - [dict get $j t0]}]
+        if {$d <= -$lead || $tr <= 0} {
+            error "gravik: arc $rel->$out: the output crosses before the input's edge begins, or a non-positive slew ($d ns delay, edge [format %.4f $lead] ns before the delay point; $tr ns slew)"
+        }
         # energies in pJ: supply delivers -i(Vdd)
         set e [expr {-$vdd * [dict get $res m${k}_q] * 1e12}]
         set pb [expr {-$vdd * [dict get $res m${k}_ib]}]
         set pa [expr {-$vdd * [dict get $res m${k}_ia]}]
         set tm [dict get $j tmid]
+        set t0 [dict get $j t0]; set t1 [dict get $j t1]
         set e [expr {$e - ($pb * ($tm - $t0) + $pa * ($t1 - $tm)) * 1e3}]
-        if {$type eq "rise"} { set e [expr {$e - $l * $vdd * $vdd}] }
+        if {$oe eq "rise"} { set e [expr {$e - $l * $vdd * $vdd}] }
         set key [list $rel [dict get $j when]]
-        dict set data arcs $key type $type
-        dict set data arcs $key delay [list $s $l] $d
-        dict set data arcs $key slew [list $s $l] $tr
-        dict set data arcs $key energy [list $s $l] $e
-        # capacitances in pF
-        set cr [expr {-[dict get $res m${k}_qr] / $vdd * 1e12}]
-        if {![dict exists $rcap $rel] || $cr > [dict get $rcap $rel]} { dict set rcap $rel $cr }
+        dict set data arcs $key arc [dict get $j arc]
+        dict set data arcs $key tables $oe delay [list $s $l] $d
+        dict set data arcs $key tables $oe slew [list $s $l] $tr
+        dict set data arcs $key tables $oe energy [list $s $l] $e
+        # capacitances in pF: the related pin's edge, then the pins that
+        # fall at the end of the arc
+        set q [dict get $res m${k}_qr]
+        if {$re eq "rise"} {
+            set cr [expr {-$q / $vdd * 1e12}]
+            if {![dict exists $rcap $rel] || $cr > [dict get $rcap $rel]} { dict set rcap $rel $cr }
+        } else {
+            set cf [expr {$q / $vdd * 1e12}]
+            if {![dict exists $fcap $rel] || $cf > [dict get $fcap $rel]} { dict set fcap $rel $cf }
+        }
         foreach p [dict get $j fallpins] {
             set cf [expr {[dict get $res m${k}_qf_[string tolower $p]] / $vdd * 1e12}]
             if {![dict exists $fcap $p] || $cf > [dict get $fcap $p]} { dict set fcap $p $cf }
         }
-        if {$type eq "fall"} {
-            set cf [expr {[dict get $res m${k}_qf_dis] / $vdd * 1e12}]
-            if {![dict exists $fcap Dis] || $cf > [dict get $fcap Dis]} { dict set fcap Dis $cf }
-        }
     }
-    foreach p {A B C Ct Dis} {
+    foreach p [::gravik::cells::inputs $cell] {
         if {![dict exists $rcap $p] || ![dict exists $fcap $p]} {
             error "gravik: no capacitance measured for pin $p"
         }
@@ -367,14 +482,6 @@ proc ::gravik::liberty::reduce {corner_name jobs res} {
         dict set data cap $p [dict create rise $r fall $f]
     }
     return $data
-}
-
-# Cell function for a state (inputs high, Dis level).
-proc ::gravik::liberty::logic {high dis} {
-    if {$dis} { return 0 }
-    set a [expr {"A" in $high}]; set b [expr {"B" in $high}]; set c [expr {"C" in $high}]
-    if {"Ct" in $high} { return [expr {$a || $b || $c}] }
-    return [expr {$a && $b && $c}]
 }
 
 # ---------------------------------------------------------------- writer
@@ -408,12 +515,46 @@ proc ::gravik::liberty::table {name tmpl tbl idx1 idx2 ind} {
         "$ind\}"] \n]
 }
 
+# The header's lines on the arcs' stimulus, from the description.
+proc ::gravik::liberty::stimulus_notes {cell} {
+    set out [output $cell]
+    set pp [::gravik::cells::protocol_pin $cell]
+    set ev {}; set rs {}; set stat {}
+    foreach a [::gravik::cells::get $cell arcs] {
+        switch -- [dict get $a stimulus] {
+            evaluate { if {[dict get $a related] ni $ev} { lappend ev [dict get $a related] } }
+            reset { lappend rs $a }
+            static { if {[dict get $a related] ni $stat} { lappend stat [dict get $a related] } }
+        }
+    }
+    set L {}
+    if {[llength $ev]} {
+        lappend L "   Rise arcs [join $ev ,] -> $out: $pp falls, the `when` inputs rise, then the"
+        lappend L "   related pin rises."
+    }
+    foreach a $rs {
+        lappend L "   [dict get $a related] -> $out: worst state, every input high ([join [dict get $a state] { }])."
+    }
+    if {[llength $stat]} {
+        lappend L "   Arcs [join $stat ,] -> $out: the `when` inputs held, the related pin rises and"
+        lappend L "   falls (each edge its own simulation)."
+    }
+    if {[llength $ev] && [llength $rs]} {
+        # the AND3-OR3's header had these two on two lines; keep them so
+        set L [list "[lindex $L 0]" "[lindex $L 1] [string trim [lindex $L 2]]" {*}[lrange $L 3 end]]
+    }
+    return $L
+}
+
 # Liberty text for the data of one corner.
 proc ::gravik::liberty::write_lib {data area {source {}}} {
-    variable cell
+    set cell [dict get $data cell]
     set cn [dict get $data corner]
     set c [corner $cn]
     set vdd [dict get $c vdd]
+    set out [output $cell]
+    set vpwr [::gravik::cells::supply_pin $cell power]
+    set vgnd [::gravik::cells::supply_pin $cell ground]
     set idx1 [::gravik::cfg liberty index_1_ns]
     set idx2 [::gravik::cfg liberty index_2_pf]
     set lo [::gravik::cfg liberty slew_lower_pct]
@@ -424,8 +565,7 @@ proc ::gravik::liberty::write_lib {data area {source {}}} {
     lappend L "/* ${cell}__$cn: written by gravik/liberty.tcl (::gravik::liberty::generate)."
     lappend L "   ngspice transient of [file tail $source] (extracted, RC style [dict get $c rc]),"
     lappend L "   SKY130 [dict get $c process] models, [dict get $c temp] C, VDD [format %.2f $vdd] V."
-    lappend L "   Rise arcs A,B,C,Ct -> F: Dis falls, the `when` inputs rise, then the"
-    lappend L "   related pin rises. Dis -> F: worst state, every input high (A B C Ct)."
+    lappend L {*}[stimulus_notes $cell]
     lappend L "   Internal energy: supply energy minus static power of the states before/after"
     lappend L "   minus C_load*VDD^2 for an output rise. Pin capacitance: input charge / VDD,"
     lappend L "   maximum over the simulated edges. cell_leakage_power: mean of the states. */"
@@ -453,10 +593,9 @@ proc ::gravik::liberty::write_lib {data area {source {}}} {
     lappend L "    default_input_pin_cap : 0.0;"
     lappend L "    default_output_pin_cap : 0.0;"
     lappend L "    default_fanout_load : 1.0;"
-    lappend L "    voltage_map (VPWR, [format %.2f $vdd]);"
-    lappend L "    voltage_map (VPB, [format %.2f $vdd]);"
-    lappend L "    voltage_map (VGND, 0.00);"
-    lappend L "    voltage_map (VNB, 0.00);"
+    dict for {p role} [::gravik::cells::get $cell supply] {
+        lappend L "    voltage_map ($p, [format %.2f [expr {$role in {power nwell} ? $vdd : 0.0}]]);"
+    }
     lappend L "    operating_conditions (\"$cn\") \{"
     lappend L "        process : 1.0;"
     lappend L "        temperature : [format %.1f [dict get $c temp]];"
@@ -491,62 +630,61 @@ proc ::gravik::liberty::write_lib {data area {source {}}} {
         lappend L "        \}"
     }
     lappend L "        cell_leakage_power : [format %.6g [expr {$sum / [llength $leak]}]];"
-    foreach {p t} {VGND primary_ground VNB primary_ground VPB primary_power VPWR primary_power} {
+    foreach p [::gravik::cells::ports $cell] {
+        if {![dict exists [::gravik::cells::get $cell supply] $p]} continue
+        set role [::gravik::cells::get $cell supply $p]
         lappend L "        pg_pin (\"$p\") \{"
-        lappend L "            pg_type : $t;"
+        lappend L "            pg_type : [expr {$role in {power nwell} ? "primary_power" : "primary_ground"}];"
         lappend L "            voltage_name : \"$p\";"
         lappend L "        \}"
     }
-    foreach p {A B C Ct Dis} {
+    foreach p [::gravik::cells::inputs $cell] {
         set cr [dict get $data cap $p rise]; set cf [dict get $data cap $p fall]
         lappend L "        pin (\"$p\") \{"
         lappend L "            direction : input;"
-        lappend L "            related_power_pin : \"VPWR\";"
-        lappend L "            related_ground_pin : \"VGND\";"
+        lappend L "            related_power_pin : \"$vpwr\";"
+        lappend L "            related_ground_pin : \"$vgnd\";"
         lappend L "            capacitance : [format %.6f [expr {max($cr, $cf)}]];"
         lappend L "            rise_capacitance : [format %.6f $cr];"
         lappend L "            fall_capacitance : [format %.6f $cf];"
         lappend L "            max_transition : [format %.4f [lindex $idx1 end]];"
         lappend L "        \}"
     }
-    lappend L "        pin (\"F\") \{"
+    lappend L "        pin (\"$out\") \{"
     lappend L "            direction : output;"
-    lappend L "            related_power_pin : \"VPWR\";"
-    lappend L "            related_ground_pin : \"VGND\";"
-    lappend L "            function : \"!Dis&((Ct&(A|B|C))|(!Ct&A&B&C))\";"
+    lappend L "            related_power_pin : \"$vpwr\";"
+    lappend L "            related_ground_pin : \"$vgnd\";"
+    lappend L "            function : \"[::gravik::cells::get $cell function $out]\";"
     lappend L "            max_capacitance : [format %.4f [lindex $idx2 end]];"
     set tmpl "delay_template_${n}x$m"
     set etmpl "energy_template_${n}x$m"
+    set ind "                "
     dict for {key a} [dict get $data arcs] {
         lassign $key rel when
-        set ind "                "
+        set arc [dict get $a arc]
         lappend L "            timing () \{"
         lappend L "                related_pin : \"$rel\";"
-        if {[dict get $a type] eq "rise"} {
-            lappend L "                timing_sense : positive_unate;"
-            lappend L "                timing_type : combinational_rise;"
+        lappend L "                timing_sense : [dict get $arc sense];"
+        lappend L "                timing_type : [dict get $arc type];"
+        if {$when ne ""} {
             lappend L "                when : \"$when\";"
             lappend L "                sdf_cond : \"[sdf_cond $when]\";"
-            lappend L [table cell_rise $tmpl [dict get $a delay] $idx1 $idx2 $ind]
-            lappend L [table rise_transition $tmpl [dict get $a slew] $idx1 $idx2 $ind]
-        } else {
-            lappend L "                timing_sense : negative_unate;"
-            lappend L "                timing_type : combinational_fall;"
-            lappend L [table cell_fall $tmpl [dict get $a delay] $idx1 $idx2 $ind]
-            lappend L [table fall_transition $tmpl [dict get $a slew] $idx1 $idx2 $ind]
+        }
+        foreach oe {rise fall} {
+            if {![dict exists $a tables $oe]} continue
+            lappend L [table cell_$oe $tmpl [dict get $a tables $oe delay] $idx1 $idx2 $ind]
+            lappend L [table ${oe}_transition $tmpl [dict get $a tables $oe slew] $idx1 $idx2 $ind]
         }
         lappend L "            \}"
     }
     dict for {key a} [dict get $data arcs] {
         lassign $key rel when
-        set ind "                "
         lappend L "            internal_power () \{"
         lappend L "                related_pin : \"$rel\";"
-        if {[dict get $a type] eq "rise"} {
-            lappend L "                when : \"$when\";"
-            lappend L [table rise_power $etmpl [dict get $a energy] $idx1 $idx2 $ind]
-        } else {
-            lappend L [table fall_power $etmpl [dict get $a energy] $idx1 $idx2 $ind]
+        if {$when ne ""} { lappend L "                when : \"$when\";" }
+        foreach oe {rise fall} {
+            if {![dict exists $a tables $oe]} continue
+            lappend L [table ${oe}_power $etmpl [dict get $a tables $oe energy] $idx1 $idx2 $ind]
         }
         lappend L "            \}"
     }
@@ -558,27 +696,27 @@ proc ::gravik::liberty::write_lib {data area {source {}}} {
 
 # Characterize one corner from $netlist and write the Liberty file $out.
 # area: um2; default from the cell's LEF SIZE.
-proc ::gravik::liberty::generate {corner_name netlist out {area {}} {dir {}}} {
-    if {$area eq ""} { set area [cell_area] }
-    if {$dir eq ""} { set dir [::gravik::build_dir liberty run $corner_name] }
-    set data [characterize $corner_name $netlist $dir]
+proc ::gravik::liberty::generate {cell corner_name netlist out {area {}} {dir {}}} {
+    if {$area eq ""} { set area [cell_area $cell] }
+    if {$dir eq ""} { set dir [::gravik::build_dir liberty $cell run $corner_name] }
+    set data [characterize $cell $corner_name $netlist $dir]
     ::gravik::util::writefile $out [write_lib $data $area $netlist]
     return $out
 }
 
-# Both corners, two ngspice runs at once. $netlists: dict corner -> netlist;
+# Every corner, two ngspice runs at once. $netlists: dict corner -> netlist;
 # $outs: dict corner -> output path.
-proc ::gravik::liberty::generate_all {netlists outs {area {}} {tag run}} {
-    if {$area eq ""} { set area [cell_area] }
+proc ::gravik::liberty::generate_all {cell netlists outs {area {}} {tag run}} {
+    if {$area eq ""} { set area [cell_area $cell] }
     set decks {}; set jl {}; set cl {}
     foreach cn [dict keys $outs] {
-        lassign [deck $cn [dict get $netlists $cn]] d jobs
-        lappend decks [list [::gravik::build_dir liberty $tag $cn] char_$cn $d]
+        lassign [deck $cell $cn [dict get $netlists $cn]] d jobs
+        lappend decks [list [::gravik::build_dir liberty $cell $tag $cn] char_$cn $d]
         lappend jl $jobs; lappend cl $cn
     }
     set results [::gravik::sim::run_many $decks 2]
     foreach cn $cl jobs $jl res $results {
-        set data [reduce $cn $jobs $res]
+        set data [reduce $cell $cn $jobs $res]
         ::gravik::util::writefile [dict get $outs $cn] \
             [write_lib $data $area [dict get $netlists $cn]]
     }
@@ -801,9 +939,9 @@ proc ::gravik::liberty::check_regen {committed fresh} {
 }
 
 # Table value of a flattened Liberty at one point. $group is the key part
-# after pin(F)/, e.g. {timing[A|Ct&!B&!C|combinational_rise]}.
+# after the output's pin group, e.g. {timing[A|Ct&!B&!C|combinational_rise]}.
 proc ::gravik::liberty::lookup {flat cell group table s l} {
-    set want "/cell($cell)/pin(F)/$group/$table\("
+    set want "/cell($cell)/pin([output $cell])/$group/$table\("
     set found 0
     foreach k [dict keys $flat] {
         if {[string first $want $k] < 0} continue
@@ -816,14 +954,20 @@ proc ::gravik::liberty::lookup {flat cell group table s l} {
     error "gravik: Liberty $group/$table has no point ($s, $l)"
 }
 
-# Key of the timing group of an arc.
-proc ::gravik::liberty::timing_group {rel {when {}}} {
-    if {$rel eq "Dis"} { return "timing\[Dis|combinational_fall\]" }
-    return "timing\[$rel|$when|combinational_rise\]"
+# The description's arc from $rel under $when.
+proc ::gravik::liberty::arc {cell rel {when {}}} {
+    foreach a [::gravik::cells::get $cell arcs] {
+        if {[dict get $a related] eq $rel && [dict get $a when] eq $when} { return $a }
+    }
+    error "gravik: $cell has no arc from $rel when '$when'"
 }
-proc ::gravik::liberty::power_group {rel {when {}}} {
-    if {$rel eq "Dis"} { return "internal_power\[Dis\]" }
-    return "internal_power\[$rel|$when\]"
+# Key of the timing group of an arc (as flatten names it).
+proc ::gravik::liberty::timing_group {cell rel {when {}}} {
+    set a [arc $cell $rel $when]
+    return "timing\[[join [concat [list $rel] [expr {$when eq "" ? {} : [list $when]}] [list [dict get $a type]]] |]\]"
+}
+proc ::gravik::liberty::power_group {cell rel {when {}}} {
+    return "internal_power\[[join [concat [list $rel] [expr {$when eq "" ? {} : [list $when]}]] |]\]"
 }
 
 # ---------------------------------------------------------------- re-simulation
@@ -831,7 +975,7 @@ proc ::gravik::liberty::power_group {rel {when {}}} {
 # Run a separately written bench: placeholders @MODELS@ (.lib line), @NETLIST@,
 # @TEMP@, @VDD@, @VD@ (delay threshold), @VL@ @VH@ (slew thresholds) are
 # filled from the corner and config. Returns the measures.
-proc ::gravik::liberty::resim {bench corner_name netlist dir {extra {}}} {
+proc ::gravik::liberty::resim {cell bench corner_name netlist dir {extra {}}} {
     if {![file exists $bench]} { error "gravik: no bench $bench" }
     if {![file exists $netlist]} { error "gravik: no netlist $netlist" }
     set c [corner $corner_name]
@@ -844,9 +988,9 @@ proc ::gravik::liberty::resim {bench corner_name netlist dir {extra {}}} {
         @SPAN@ [fmt [expr {([::gravik::cfg liberty slew_upper_pct] - [::gravik::cfg liberty slew_lower_pct]) / 100.0}]]]
     # bench-specific placeholders: dict NAME -> value (without the @)
     dict for {k v} $extra { lappend map @$k@ $v }
-    # the bench instantiates the cell by the documented port order
-    set ports [::gravik::sim::subckt_ports $netlist gravik__and3or3_1]
-    if {$ports ne {A B C Ct Dis VGND VNB VPB VPWR F}} {
+    # the bench instantiates the cell by the description's port order
+    set ports [::gravik::sim::subckt_ports $netlist $cell]
+    if {$ports ne [::gravik::cells::ports $cell]} {
         error "gravik: $netlist: port order '$ports' is not the one the benches are written for"
     }
     set deck [string map $map [::gravik::util::readfile $bench]]
@@ -863,20 +1007,23 @@ proc ::gravik::liberty::resim_ok {lib sim {is_time 1}} {
 
 # ---------------------------------------------------------------- STA
 
-# Time a path A -> F through one instance of the cell with OpenSTA.
-# Returns a dict: arrival (ns), cell_delay (ns), edge (rise/fall of F),
-# text (report).
-proc ::gravik::liberty::sta_check {libfile dir {from A} {slew 0.1} {load 0.005}} {
-    variable cell
+# Time a path from input $from to the output through one instance of the
+# cell with OpenSTA. Returns a dict: arrival (ns), cell_delay (ns), edge
+# (rise/fall of the output), text (report).
+proc ::gravik::liberty::sta_check {cell libfile dir {from ""} {slew 0.1} {load 0.005}} {
     ::gravik::util::need_tool sta
     if {![file exists $libfile]} { error "gravik: no Liberty $libfile" }
+    if {$from eq ""} { set from [lindex [::gravik::cells::inputs $cell] 0] }
+    set out [output $cell]
+    set o [string tolower $out]
     file mkdir $dir
     set v [file join $dir top.v]
+    set ins [lmap p [::gravik::cells::inputs $cell] {string tolower $p}]
     ::gravik::util::writefile $v [join [list \
-        "module top (a, b, c, ct, dis, f);" \
-        "  input a, b, c, ct, dis;" \
-        "  output f;" \
-        "  $cell u1 (.A(a), .B(b), .C(c), .Ct(ct), .Dis(dis), .F(f));" \
+        "module top ([join [concat $ins [list $o]] {, }]);" \
+        "  input [join $ins {, }];" \
+        "  output $o;" \
+        "  $cell u1 ([join [lmap p [::gravik::cells::signals $cell] {format ".%s(%s)" $p [string tolower $p]}] {, }]);" \
         "endmodule" ""] \n]
     set f [string tolower $from]
     set tcl [file join $dir sta.tcl]
@@ -888,78 +1035,175 @@ proc ::gravik::liberty::sta_check {libfile dir {from A} {slew 0.1} {load 0.005}}
         "set_input_delay [::gravik::cfg block input_delay_ns] -clock vclk \[all_inputs\]" \
         "set_output_delay [::gravik::cfg block output_delay_ns] -clock vclk \[all_outputs\]" \
         "set_input_transition $slew \[all_inputs\]" \
-        "set_load $load \[get_ports f\]" \
-        "report_checks -from \[get_ports $f\] -to \[get_ports f\] -path_delay max -digits 4" \
+        "set_load $load \[get_ports $o\]" \
+        "report_checks -from \[get_ports $f\] -to \[get_ports $o\] -path_delay max -digits 4" \
         "exit" ""] \n]
-    set rc [catch {exec sta -no_splash -exit $tcl < /dev/null 2>@1} out]
-    ::gravik::util::writefile [file join $dir sta.out] $out
-    if {$rc} { error "gravik: sta failed: $out" }
-    foreach line [split $out \n] {
+    set rc [catch {exec sta -no_splash -exit $tcl < /dev/null 2>@1} text]
+    ::gravik::util::writefile [file join $dir sta.out] $text
+    if {$rc} { error "gravik: sta failed: $text" }
+    foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(Error|Warning)} $line]} { error "gravik: sta: $line" }
     }
-    if {![regexp "Startpoint: $f " $out] || ![regexp {Endpoint: f } $out]} {
-        error "gravik: sta found no path $f -> f:\n$out"
+    if {![regexp "Startpoint: $f " $text] || ![regexp "Endpoint: $o " $text]} {
+        error "gravik: sta found no path $f -> $o:\n$text"
     }
-    if {![regexp {\n\s*([-0-9.]+)\s+([-0-9.]+)\s+(\^|v)\s+u1/F \(} $out -> d arr e]} {
-        error "gravik: sta report has no u1/F line:\n$out"
+    if {![regexp "\\n\\s*(\[-0-9.\]+)\\s+(\[-0-9.\]+)\\s+(\\^|v)\\s+u1/$out \\(" $text -> d arr e]} {
+        error "gravik: sta report has no u1/$out line:\n$text"
     }
-    if {![regexp {([-0-9.]+)\s+data arrival time} $out -> at]} {
+    if {![regexp {([-0-9.]+)\s+data arrival time} $text -> at]} {
         error "gravik: sta report has no data arrival time"
     }
-    return [dict create cell_delay $d arrival $at edge [expr {$e eq "^" ? "rise" : "fall"}] text $out]
+    return [dict create cell_delay $d arrival $at edge [expr {$e eq "^" ? "rise" : "fall"}] text $text]
 }
 
 # ---------------------------------------------------------------- Verilog
 
 # Verilog model with a specify block whose path delays are the cell_rise /
-# cell_fall values of $libfile at table point (slew, load).
-proc ::gravik::liberty::verilog_model {libfile slew load} {
-    variable cell; variable rise_arcs
+# cell_fall values of $libfile at table point (slew, load): an arc with one
+# output edge gives one delay, an arc with both gives (rise, fall).
+proc ::gravik::liberty::verilog_model {cell libfile slew load} {
     set flat [read_flat $libfile]
+    set out [output $cell]
+    set ins [::gravik::cells::inputs $cell]
+    set d [::gravik::cells::get $cell]
     set L {}
-    lappend L "// $cell: functional model of the crosstalk AND3-OR3 gate."
+    lappend L "// $cell: functional model of the [dict get $d title] cell ([dict get $d kind])."
     lappend L "// Written by gravik/liberty.tcl (::gravik::liberty::verilog_model) from"
-    lappend L "// [file tail $libfile]: each path delay is that Liberty's cell_rise (A,B,C,Ct -> F,"
-    lappend L "// under the arc's `when` state) or cell_fall (Dis -> F) at input transition"
-    lappend L "// $slew ns and load $load pF. F = !Dis & (Ct ? A|B|C : A&B&C); the protocol"
-    lappend L "// (inputs low while Dis is high, rising at most once per evaluation) is not"
-    lappend L "// checked by this model."
-    lappend L "`timescale 1ns/1ps"
-    lappend L "module $cell (A, B, C, Ct, Dis, F);"
-    lappend L "  input A, B, C, Ct, Dis;"
-    lappend L "  output F;"
-    lappend L "  assign F = !Dis & (Ct ? (A | B | C) : (A & B & C));"
-    lappend L "  specify"
-    foreach arc $rise_arcs {
-        lassign $arc rel side when
-        set d [lookup $flat $cell [timing_group $rel $when] cell_rise $slew $load]
-        # Liberty "X&!Y" is Verilog "X && !Y"
-        set cond [join [split $when &] { && }]
-        lappend L "    if ($cond) ($rel => F) = [format %.6f $d];"
+    lappend L "// [file tail $libfile]: each path delay is that Liberty's cell_rise / cell_fall"
+    lappend L "// of the arc (under its `when` state) at input transition $slew ns and load"
+    lappend L "// $load pF. $out = [::gravik::cells::get $cell function $out] (Liberty syntax)."
+    if {[::gravik::cells::protocol_pin $cell] ne ""} {
+        lappend L "// The protocol (inputs low while [::gravik::cells::protocol_pin $cell] is high, rising at most once per"
+        lappend L "// evaluation) is not checked by this model."
     }
-    set d [lookup $flat $cell [timing_group Dis {}] cell_fall $slew $load]
-    lappend L "    (Dis => F) = [format %.6f $d];"
+    lappend L "`timescale 1ns/1ps"
+    lappend L "module $cell ([join [::gravik::cells::signals $cell] {, }]);"
+    lappend L "  input [join $ins {, }];"
+    lappend L "  output $out;"
+    lappend L "  assign $out = [::gravik::cells::get $cell verilog_function $out];"
+    lappend L "  specify"
+    foreach a [::gravik::cells::get $cell arcs] {
+        set rel [dict get $a related]; set when [dict get $a when]
+        set ds {}
+        foreach oe {rise fall} {
+            set has 0
+            foreach e [dict get $a edges] { if {[out_edge $a $e] eq $oe} { set has 1 } }
+            if {$has} { lappend ds [format %.6f [lookup $flat $cell [timing_group $cell $rel $when] cell_$oe $slew $load]] }
+        }
+        set dv [expr {[llength $ds] == 1 ? [lindex $ds 0] : "([join $ds {, }])"}]
+        # Liberty "X&!Y" is Verilog "X && !Y"
+        if {$when ne ""} {
+            lappend L "    if ([join [split $when &] { && }]) ($rel => $out) = $dv;"
+        } else {
+            lappend L "    ($rel => $out) = $dv;"
+        }
+    }
     lappend L "  endspecify"
     lappend L "endmodule"
     return [join $L \n]\n
 }
 
-# Delays in the specify block of a Verilog model: dict {rel cond} -> value.
+# Delays in the specify block of a Verilog model: dict {rel cond} -> value
+# (one number, or {rise fall}).
 proc ::gravik::liberty::verilog_delays {vfile} {
     if {![file exists $vfile]} { error "gravik: no Verilog model $vfile" }
     set t [::gravik::util::readfile $vfile]
     if {![regexp {specify(.*?)endspecify} $t -> body]} { error "gravik: $vfile has no specify block" }
     set out [dict create]
+    set num {[0-9.]+|\([0-9.]+, [0-9.]+\)}
     foreach line [split $body \n] {
         set line [string trim $line]
         if {$line eq ""} continue
-        if {[regexp {^if \((.*)\) \((\w+) => F\) = ([0-9.]+);$} $line -> cond rel d]} {
-            dict set out [list $rel $cond] $d
-        } elseif {[regexp {^\((\w+) => F\) = ([0-9.]+);$} $line -> rel d]} {
-            dict set out [list $rel {}] $d
+        if {[regexp "^if \\((.*)\\) \\((\\w+) => \\w+\\) = ($num);\$" $line -> cond rel d]} {
+            dict set out [list $rel $cond] [string map {( "" ) "" , ""} $d]
+        } elseif {[regexp "^\\((\\w+) => \\w+\\) = ($num);\$" $line -> rel d]} {
+            dict set out [list $rel {}] [string map {( "" ) "" , ""} $d]
         } else {
             error "gravik: $vfile: unread specify line '$line'"
         }
     }
     return $out
+}
+
+# ---------------------------------------------------------------- gates
+
+# The Liberty gate: the committed Liberty of every corner of the cell (or
+# files lib:<corner>) against one regenerated from the built cell's
+# netlists, within the regeneration limits. Returns {pass detail}.
+proc ::gravik::liberty::gate {b cell rundir {files {}}} {
+    set fails {}
+    set outs [dict create]; set nls [dict create]
+    foreach cn [::gravik::cells::get $cell corners] {
+        set rc [dict get [corner $cn] rc]
+        dict set nls $cn [dict get $b netlists $rc]
+        dict set outs $cn [file join [file normalize $rundir] fresh ${cell}__$cn.lib]
+    }
+    file mkdir [file join [file normalize $rundir] fresh]
+    generate_all $cell $nls $outs {} [file tail [file normalize $rundir]]
+    set parts {}
+    foreach cn [dict keys $outs] {
+        set lib [expr {[dict exists $files lib:$cn] ? [dict get $files lib:$cn] : [lib_path $cn $cell]}]
+        set f [check_regen $lib [dict get $outs $cn]]
+        if {[llength $f]} { lappend fails "$cn: [llength $f] figures differ, first [lindex $f 0]" }
+        lappend parts "$cn: [llength $f] differences"
+    }
+    return [dict create pass [expr {![llength $fails]}] detail [expr {[llength $fails] ? [join $fails "; "] : [join $parts ", "]}]]
+}
+
+# The re-simulation gate: the cell's separately written bench (the
+# description's resim: bench in tests/cases/liberty, corner) run on the
+# built cell's netlist; its delay and transition against the committed
+# Liberty's (or files lib:<corner>) at the bench's table point, within the
+# re-simulation limits. The bench declares the arc it measures in a line
+# "* gravik-resim: related P when W edge E slew S load L" (E: the related
+# pin's edge) and measures, in seconds, the output's cell_rise and
+# rise_transition (or cell_fall and fall_transition) under those names.
+proc ::gravik::liberty::resim_gate {b cell rundir {files {}}} {
+    set r [::gravik::cells::get $cell resim]
+    set bench [file join $::gravik::root tests cases liberty [dict get $r bench]]
+    set cn [dict get $r corner]
+    set lib [expr {[dict exists $files lib:$cn] ? [dict get $files lib:$cn] : [lib_path $cn $cell]}]
+    set head [resim_header $bench]
+    set nl [dict get $b netlists [dict get [corner $cn] rc]]
+    set m [resim $cell $bench $cn $nl [file normalize $rundir]]
+    set flat [read_flat $lib]
+    set out [output $cell]
+    set a [arc $cell [dict get $head related] [dict get $head when]]
+    set oe [out_edge $a [dict get $head edge]]
+    set fails {}; set parts {}
+    # the output's level before and after the edge, when the bench measures it
+    set vdd [dict get [corner $cn] vdd]
+    foreach {k want} [list before [expr {$oe eq "rise" ? 0 : 1}] after [expr {$oe eq "rise" ? 1 : 0}]] {
+        set hits [lsearch -all -inline -glob [dict keys $m] *_$k]
+        foreach h $hits {
+            if {abs([dict get $m $h] - $want * $vdd) > 0.1 * $vdd} {
+                lappend fails "$h [format %.3f [dict get $m $h]] V, expected [expr {$want ? "high" : "low"}]"
+            }
+        }
+    }
+    foreach tbl [list cell_$oe ${oe}_transition] {
+        set key $tbl
+        set lv [lookup $flat $cell [timing_group $cell [dict get $head related] [dict get $head when]] $tbl \
+                    [dict get $head slew] [dict get $head load]]
+        set sv [expr {[dict get $m $key] * 1e9}]
+        set ok [resim_ok $lv $sv]
+        lappend parts [format "%s Liberty %.4f ns, bench %.4f ns%s" $tbl $lv $sv [expr {$ok ? "" : " OUT"}]]
+        if {!$ok} { lappend fails [lindex $parts end] }
+    }
+    return [dict create pass [expr {![llength $fails]}] detail [join $parts "; "]]
+}
+# The arc a re-simulation bench measures, from its header line.
+proc ::gravik::liberty::resim_header {bench} {
+    if {![file exists $bench]} { error "gravik: no bench $bench" }
+    foreach line [split [::gravik::util::readfile $bench] \n] {
+        if {[regexp {^\*\s*gravik-resim:\s*(.*)$} $line -> kv]} {
+            if {[catch {dict size $kv}]} { error "gravik: $bench: unread gravik-resim line" }
+            set kv [dict merge {when {}} $kv]
+            foreach k {related edge slew load} {
+                if {![dict exists $kv $k]} { error "gravik: $bench: gravik-resim line has no $k" }
+            }
+            return $kv
+        }
+    }
+    error "gravik: $bench has no gravik-resim line"
 }

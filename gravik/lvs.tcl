@@ -5,7 +5,7 @@
 # placeholder (empty) cell other than the kit's devices. Netgen matches
 # pins by name and passes a swapped port order, so each .subckt port list
 # is also compared with the expected order (for our cells the order in
-# docs/specification.md, ::gravik::cfg ports). And every device of both
+# docs/specification.md and the cell's description, ::gravik::cells::ports). And every device of both
 # netlists must be one the cell may use (for our cells the specification's
 # devices, ::gravik::cfg devices).
 namespace eval ::gravik::lvs {
@@ -58,7 +58,7 @@ namespace eval ::gravik::lvs {
 
     # Run netgen on layout netlist $lay and schematic $sch for $cell.
     # opts: ports (the expected .subckt port order; default the
-    # specification's for $cell), devices (the device models the cell may
+    # description's for $cell), devices (the device models the cell may
     # use; default the specification's devices).
     # Returns a dict: pass 0/1, reasons {...}, report path.
     proc run {lay sch cell rundir {opts {}}} {
@@ -79,7 +79,7 @@ namespace eval ::gravik::lvs {
         if {[dict exists $opts ports]} {
             set want [dict get $opts ports]
         } else {
-            set want [::gravik::cfg ports $cell]
+            set want [::gravik::cells::ports $cell]
         }
         if {[dict exists $opts devices]} {
             set allowed [dict get $opts devices]
@@ -157,7 +157,7 @@ namespace eval ::gravik::lvs {
     # "" when the .subckt port list of $cell in $netlist equals $want
     # (default the specification's), else a description of the difference.
     proc port_order {netlist cell {want ""}} {
-        if {[llength [info level 0]] < 4} { set want [::gravik::cfg ports $cell] }
+        if {[llength [info level 0]] < 4} { set want [::gravik::cells::ports $cell] }
         set have [::gravik::sim::subckt_ports $netlist $cell]
         if {$have eq $want} { return "" }
         return "ports {$have}, expected {$want}"

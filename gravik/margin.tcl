@@ -7,10 +7,17 @@
 #   margin  = min(V(k) - Vtrip, Vtrip - V(k-1))
 #
 # Cc_p is read per aggressor pin from the extracted netlist (capacitors
-# between the pin and Vi); Cint is the charge into Vi from 0 to Vtrip
-# divided by Vtrip, simulated on the extracted netlist with all aggressors
-# and Dis at 0 V; Vtrip is the DC input of the extracted threshold inverter
-# at which FI crosses VDD/2, at the same corner.
+# between the pin and the victim net); Cint is the charge into the victim
+# from 0 to Vtrip divided by Vtrip, simulated on the extracted netlist with
+# every input at 0 V; Vtrip is the DC input of the extracted threshold
+# inverter at which its output crosses VDD/2, at the same corner. The
+# victim and threshold-output nets, the weights and k come from the cell's
+# description (gravik/cells.tcl).
+#
+# A threshold cell (a lab whose description has margin kind trip) is
+# judged by its own trip point against another cell's victim levels:
+# margin = min(V(k) - Vtrip, Vtrip - V(k-1)) with that cell's V(k) and
+# V(k-1) at the same process, temperature and RC style (trip_table).
 namespace eval ::gravik::margin {
     namespace export *
 
@@ -66,25 +73,29 @@ namespace eval ::gravik::margin {
         return "* gravik margin bench\n[::gravik::sim::model_line $process]\n.temp $temp\n.option reltol=1e-4\n"
     }
 
-    # The instance and sources common to the benches: every aggressor and
-    # Dis at 0 V, Vi driven by Vvi.
+    # The instance and sources common to the benches: every input at 0 V,
+    # the victim driven by Vvi. Supply pins by their role in the cell's
+    # description; the probe's extra ports are the victim and threshold nets.
     proc bench_body {probe cell ports vdd} {
         set d ".include $probe\n"
         append d "Vvpwr vpwr 0 $vdd\nVvgnd vgnd 0 0\n"
         set conn {}
         foreach p $ports {
-            switch -- $p {
-                VPWR - VPB { lappend conn vpwr }
-                VGND - VNB { lappend conn vgnd }
+            switch -- [::gravik::cells::supply_node $cell $p] {
+                vdd { lappend conn vpwr }
+                0 { lappend conn vgnd }
                 default { lappend conn [string tolower $p] }
             }
         }
-        foreach p $ports {
-            if {$p in {VPWR VPB VGND VNB F}} continue
+        foreach p [::gravik::cells::inputs $cell] {
             append d "V[string tolower $p] [string tolower $p] 0 0\n"
         }
-        append d "Xdut $conn vi fi ${cell}_probe\n"
+        append d "Xdut $conn [string tolower [join [internal $cell] { }]] ${cell}_probe\n"
         return $d
+    }
+    # The victim and threshold-output nets of a crosstalk cell.
+    proc internal {cell} {
+        return [list [::gravik::cells::get $cell internal victim] [::gravik::cells::get $cell internal threshold]]
     }
 
     # Simulated DC trip, Cint, and the threshold inverter's input
@@ -93,7 +104,8 @@ namespace eval ::gravik::margin {
         set rundir [file normalize $rundir]
         file mkdir $rundir
         set ports [::gravik::sim::subckt_ports $netlist $cell]
-        set probe [probe_netlist $netlist $cell {Vi FI} [file join $rundir probe.spice]]
+        set nets [internal $cell]
+        set probe [probe_netlist $netlist $cell $nets [file join $rundir probe.spice]]
         set half [expr {$vdd / 2.0}]
         # DC trip
         set dc [header $process $temp $vdd]
@@ -112,20 +124,22 @@ namespace eval ::gravik::margin {
         set r [::gravik::sim::run $rundir cint $tr]
         set cint [expr {-[dict get $r qin] / $vtrip}]
         # input capacitance of the threshold inverter with its load stage
-        set devs [stage_devices $netlist $cell {Vi FI}]
+        set devs [stage_devices $netlist $cell $nets]
         set ci [header $process $temp $vdd]
         append ci "Vvpwr vpwr 0 $vdd\n"
         foreach l $devs {
             set w [regexp -all -inline {\S+} $l]
             set m {}
             foreach t [lrange $w 1 4] {
-                switch -- $t {
-                    VPWR - VPB { lappend m vpwr }
-                    VGND - VNB { lappend m 0 }
-                    Vi { lappend m vi }
-                    FI { lappend m fi }
-                    F { lappend m f }
-                    default { error "gravik: stage device on unexpected net $t: $l" }
+                set sn [::gravik::cells::supply_node $cell $t]
+                if {$sn eq "vdd"} {
+                    lappend m vpwr
+                } elseif {$sn eq "0"} {
+                    lappend m 0
+                } elseif {$t in $nets || $t in [::gravik::cells::outputs $cell]} {
+                    lappend m [string tolower $t]
+                } else {
+                    error "gravik: stage device on unexpected net $t: $l"
                 }
             }
             append ci "[lindex $w 0] $m [lrange $w 5 end]\n"
@@ -137,13 +151,14 @@ namespace eval ::gravik::margin {
         return [dict create vtrip $vtrip cint $cint cin $cin]
     }
 
-    # Coupling per aggressor pin to Vi, in farads, from an RC netlist.
-    proc couplings {netlist pins} {
+    # Coupling per aggressor pin to the victim net, in farads, from an RC
+    # netlist.
+    proc couplings {netlist pins victim} {
         set caps [::gravik::extract::read_caps $netlist]
         set out [dict create]
         foreach p $pins {
-            set c [::gravik::extract::coupling $caps Vi $p]
-            if {$c <= 0} { error "gravik: no coupling from $p to Vi in $netlist" }
+            set c [::gravik::extract::coupling $caps $victim $p]
+            if {$c <= 0} { error "gravik: no coupling from $p to $victim in $netlist" }
             dict set out $p $c
         }
         return $out
@@ -197,14 +212,14 @@ namespace eval ::gravik::margin {
     # list of row dicts.
     proc table {cell netlists rundir} {
         set vdd [::gravik::cfg margin vdd]
-        set wts [::gravik::cfg weights $cell]
-        set k [dict get $wts k]
-        set weights [dict remove $wts k]
+        set weights [::gravik::cells::get $cell weights]
+        set k [::gravik::cells::get $cell k]
+        set victim [::gravik::cells::get $cell internal victim]
         set rows {}
         foreach rc [::gravik::cfg margin rc_styles] {
             if {![dict exists $netlists $rc]} { error "gravik: no netlist for RC style $rc" }
             set nl [dict get $netlists $rc]
-            set cc [couplings $nl [dict keys $weights]]
+            set cc [couplings $nl [dict keys $weights] $victim]
             foreach process [::gravik::cfg margin processes] {
                 foreach temp [::gravik::cfg margin temperatures] {
                     set d [file join $rundir $rc ${process}_$temp]
@@ -240,15 +255,101 @@ namespace eval ::gravik::margin {
     }
 
     proc format_table {rows} {
+        set p0 [lindex [dict keys [dict get [lindex $rows 0] cc]] 0]
         set out [format "%-5s %-3s %5s %3s %8s %8s %8s %8s %8s %8s %9s  %s\n" rc proc temp fo \
-            Cc_A/fF Cint/fF Vtrip/V V(k)/V V(k-1)/V margin/mV CL/fF term]
+            Cc_$p0/fF Cint/fF Vtrip/V V(k)/V V(k-1)/V margin/mV CL/fF term]
         foreach r $rows {
             append out [format "%-5s %-3s %5s %3s %8.3f %8.3f %8.4f %8.4f %8.4f %9.1f %8.3f  %s\n" \
                 [dict get $r rc] [dict get $r process] [dict get $r temp] [dict get $r fanout] \
-                [expr {[dict get $r cc A] * 1e15}] [expr {[dict get $r cint] * 1e15}] \
+                [expr {[dict get $r cc $p0] * 1e15}] [expr {[dict get $r cint] * 1e15}] \
                 [dict get $r vtrip] [dict get $r vk] [dict get $r vk1] \
                 [expr {[dict get $r margin] * 1000}] [expr {[dict get $r cl] * 1e15}] [dict get $r term]]
         }
         return $out
+    }
+
+    # DC trip of a cell with one input and one output at one corner: the
+    # input at which the output crosses VDD/2 (the other inputs at 0 V).
+    proc trip {netlist cell input output process temp vdd rundir} {
+        set rundir [file normalize $rundir]
+        file mkdir $rundir
+        set ports [::gravik::sim::subckt_ports $netlist $cell]
+        set conn {}
+        foreach p $ports {
+            switch -- [::gravik::cells::supply_node $cell $p] {
+                vdd { lappend conn vpwr }
+                0 { lappend conn 0 }
+                default { lappend conn [string tolower $p] }
+            }
+        }
+        set half [expr {$vdd / 2.0}]
+        set dc [header $process $temp $vdd]
+        append dc ".include [file normalize $netlist]\nVvpwr vpwr 0 $vdd\n"
+        foreach p [::gravik::cells::inputs $cell] {
+            if {$p ne $input} { append dc "V[string tolower $p] [string tolower $p] 0 0\n" }
+        }
+        append dc "Xdut $conn $cell\n"
+        append dc "Vin [string tolower $input] 0 0\n.dc Vin 0 $vdd 0.0005\n"
+        append dc ".meas dc vtrip find v([string tolower $input]) when v([string tolower $output])=$half\n.end\n"
+        set r [::gravik::sim::run $rundir trip $dc]
+        set vtrip [dict get $r vtrip]
+        if {$vtrip <= 0 || $vtrip >= $vdd} { error "gravik: trip $vtrip outside the supply" }
+        return $vtrip
+    }
+
+    # Margin rows of a threshold cell: its trip at every process,
+    # temperature and RC style against the victim levels V(k), V(k-1) of
+    # the rows $against (a margin table of the crosstalk cell, ::table) at
+    # the same process, temperature, RC style and fanout. netlists: dict
+    # rc -> this cell's extracted netlist. Returns rows like ::table's.
+    proc trip_table {cell netlists against rundir} {
+        set vdd [::gravik::cfg margin vdd]
+        set m [::gravik::cells::get $cell margin]
+        set in [dict get $m input]; set out [dict get $m output]
+        set rows {}
+        foreach rc [::gravik::cfg margin rc_styles] {
+            if {![dict exists $netlists $rc]} { error "gravik: no netlist for RC style $rc" }
+            foreach process [::gravik::cfg margin processes] {
+                foreach temp [::gravik::cfg margin temperatures] {
+                    set vt [trip [dict get $netlists $rc] $cell $in $out $process $temp $vdd \
+                                [file join $rundir $rc ${process}_$temp]]
+                    foreach fo [::gravik::cfg margin fanouts] {
+                        set a [lindex [pair_rows $against $rc $process $temp $fo] 0]
+                        lappend rows [dict merge [trip_row $vt [dict get $a vk] [dict get $a vk1]] \
+                            [dict create cell $cell rc $rc process $process temp $temp fanout $fo \
+                                 against [dict get $a cell] cl [dict get $a cl] cc [dict get $a cc] cint [dict get $a cint]]]
+                    }
+                }
+            }
+        }
+        return $rows
+    }
+    # The rows of $against at one RC style, process, temperature and
+    # fanout: exactly one, or an error.
+    proc pair_rows {against rc process temp fo} {
+        set out {}
+        foreach r $against {
+            if {[dict get $r rc] eq $rc && [dict get $r process] eq $process
+                && [dict get $r temp] == $temp && [dict get $r fanout] == $fo} { lappend out $r }
+        }
+        if {![llength $out]} { error "gravik: no victim levels for $rc $process $temp C fanout $fo" }
+        if {[llength $out] > 1} { error "gravik: [llength $out] rows of victim levels for $rc $process $temp C fanout $fo" }
+        return $out
+    }
+    proc format_trip_table {rows} {
+        set out [format "%-5s %-3s %5s %3s %8s %8s %8s %9s  %s\n" rc proc temp fo Vtrip/V V(k)/V V(k-1)/V margin/mV term]
+        foreach r $rows {
+            append out [format "%-5s %-3s %5s %3s %8.4f %8.4f %8.4f %9.1f  %s\n" \
+                [dict get $r rc] [dict get $r process] [dict get $r temp] [dict get $r fanout] \
+                [dict get $r vtrip] [dict get $r vk] [dict get $r vk1] [expr {[dict get $r margin] * 1000}] [dict get $r term]]
+        }
+        append out "(V(k), V(k-1): the victim levels of [dict get [lindex $rows 0] against]'s reference at the same corner, RC style and fanout)\n"
+        return $out
+    }
+    # One row: a trip against two victim levels.
+    proc trip_row {vtrip vk vk1} {
+        set a [expr {$vk - $vtrip}]; set b [expr {$vtrip - $vk1}]
+        return [dict create vtrip $vtrip vk $vk vk1 $vk1 margin [expr {min($a, $b)}] \
+                    term [expr {$a <= $b ? "V(k) low" : "V(k-1) high"}]]
     }
 }

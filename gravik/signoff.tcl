@@ -68,13 +68,14 @@ namespace eval ::gravik::signoff {
     # Coupling weights at every RC style: each pin's Cc within the
     # specification's tolerance of weight x unit, unit = mean of Cc_p / w_p.
     proc weights {cell netlists} {
-        set wts [dict remove [::gravik::cfg weights $cell] k]
+        set wts [::gravik::cells::get $cell weights]
+        set victim [::gravik::cells::get $cell internal victim]
         set tol [::gravik::cfg weights tolerance_pct]
         set pass 1
         set detail ""
         foreach rc [::gravik::cfg margin rc_styles] {
             if {![dict exists $netlists $rc]} { error "gravik: no $rc netlist for the weight gate" }
-            set cc [::gravik::margin::couplings [dict get $netlists $rc] [dict keys $wts]]
+            set cc [::gravik::margin::couplings [dict get $netlists $rc] [dict keys $wts] $victim]
             set check [check_weights $cc $wts $tol]
             if {![dict get $check pass]} { set pass 0 }
             append detail "$rc: [dict get $check detail]\n"
@@ -110,21 +111,61 @@ namespace eval ::gravik::signoff {
         return [dict create pass [dict get $r pass] detail $detail report [dict get $r report]]
     }
 
+    # The lab's margin, as the cell's description says: a crosstalk cell's
+    # own victim margin (kind victim), or a threshold cell's trip against
+    # another cell's victim levels (kind trip; ::victim_levels).
     proc margin {b cell rundir} {
-        set rows [::gravik::margin::table $cell [dict get $b netlists] [file join $rundir margin]]
+        set kind [::gravik::cells::get $cell margin kind]
+        switch -- $kind {
+            victim {
+                set rows [::gravik::margin::table $cell [dict get $b netlists] [file join $rundir margin]]
+            }
+            trip {
+                set against [::gravik::cells::get $cell margin against]
+                set rows [::gravik::margin::trip_table $cell [dict get $b netlists] \
+                              [victim_levels $against] [file join $rundir margin]]
+            }
+            default { error "gravik: margin kind '$kind' of $cell" }
+        }
         lassign [::gravik::margin::verdict $rows] ok worst fails
         set detail [format "least margin %.1f mV (%s %s %s C, %s) at fanout %d; %d of %d rows below the limit" \
             [expr {[dict get $worst margin] * 1000}] [dict get $worst rc] [dict get $worst process] \
             [dict get $worst temp] [dict get $worst term] [dict get $worst fanout] [llength $fails] \
             [llength [lsearch -all -exact [lmap r $rows {dict get $r fanout}] [::gravik::cfg margin judged_fanout]]]]
+        if {$kind eq "trip"} { append detail " (trip against the victim levels of [dict get $worst against])" }
         return [dict create pass $ok detail $detail rows $rows]
+    }
+
+    # The margin table of a crosstalk cell's reference (its lab's script,
+    # built and extracted), kept in build/victim_levels/<cell>/ under a key
+    # made of the script, the margin's configuration and the margin, sim
+    # and extract steps' code: rows are recomputed whenever one changes.
+    proc victim_levels {cell} {
+        set script [::gravik::cells::path $cell script]
+        set key [list [::gravik::util::readfile $script] [::gravik::cfg margin] [::gravik::cfg rc_styles]]
+        foreach f {margin sim extract template} {
+            lappend key [::gravik::util::readfile [file join $::gravik::root gravik $f.tcl]]
+        }
+        set sum [lindex [exec sha256sum << $key] 0]
+        set dir [::gravik::build_dir victim_levels $cell]
+        set cache [file join $dir rows.$sum]
+        if {[file exists $cache]} {
+            set rows [::gravik::util::readfile $cache]
+            if {![catch {llength $rows} n] && $n > 0} { return $rows }
+        }
+        set b [build $script $cell [file join $dir run]]
+        set rows [::gravik::margin::table $cell [dict get $b netlists] [file join $dir run margin]]
+        foreach f [glob -nocomplain -directory $dir rows.*] { file delete $f }
+        ::gravik::util::writefile $cache $rows
+        return $rows
     }
 
     # DRC of the cell in the arrangements beside taps and hs cells, by
     # Magic drc(full) (tool magic) or the KLayout deck (tool klayout).
     # row: the library the cell abuts (::gravik::drc::arrays; default the
-    # template's hs row).
+    # template's hs row with the library's other cells, ::gravik::drc::our_row).
     proc drc {tool b cell rundir {row ""}} {
+        if {$row eq ""} { set row [::gravik::drc::our_row $cell] }
         set arr [::gravik::drc::arrays [dict get $b gds] $cell [file join $rundir arrays] $row]
         set pass 1; set detail {}
         foreach what {taps array} {
@@ -179,10 +220,11 @@ namespace eval ::gravik::signoff {
 }
 
 namespace eval ::gravik::signoff {
-    # Gate 5: the 16 cases at both Liberty corners against the Verilog model.
-    proc function {b rundir} {
-        set vmodel [file join $::gravik::root labs and3or3 gravik__and3or3_1.v]
-        set r [::gravik::function::gate [dict get $b netlists] $vmodel [file join $rundir function]]
+    # Gate 5: every case at both Liberty corners against the Verilog model
+    # (vmodel: default the lab's model).
+    proc function {b cell rundir {vmodel ""}} {
+        if {$vmodel eq ""} { set vmodel [::gravik::cells::path $cell verilog] }
+        set r [::gravik::function::gate $cell [dict get $b netlists] $vmodel [file join $rundir function]]
         return [dict create pass [dict get $r ok] detail [join [dict get $r failures] "; "] \
                     table [dict get $r table] victims [dict get $r victims] corners [dict get $r corners]]
     }
@@ -192,7 +234,10 @@ namespace eval ::gravik::signoff {
     # transient's peak victim levels, and the settled levels against the
     # trip. fr: the result of [function].
     proc transient {b cell fr rundir} {
-        set wts [::gravik::cfg weights $cell]
+        set w [::gravik::cells::get $cell weights]
+        set k [::gravik::cells::get $cell k]
+        set wts [dict merge $w [dict create k $k]]
+        set victim [::gravik::cells::get $cell internal victim]
         set pass 1
         set lines {}
         foreach cr [dict get $fr corners] {
@@ -201,13 +246,50 @@ namespace eval ::gravik::signoff {
             set nl [dict get $b netlists [dict get $c rc]]
             set s [::gravik::margin::simulate $nl $cell [dict get $c process] [dict get $c temp] \
                        [dict get $c vdd] [file join $rundir transient $cn]]
-            set cc [::gravik::margin::couplings $nl [dict keys [dict remove $wts k]]]
-            set f [::gravik::margin::formula $cc [dict remove $wts k] [dict get $wts k] \
+            set cc [::gravik::margin::couplings $nl [dict keys $w] $victim]
+            set f [::gravik::margin::formula $cc $w $k \
                        [dict get $s cint] [dict get $c vdd] [dict get $s vtrip]]
-            lassign [::gravik::function::victim_check [::gravik::function::victims $cr] $f $wts [dict get $s vtrip]] ok ls
+            lassign [::gravik::function::victim_check [::gravik::function::victims $cell $cr] $f $wts [dict get $s vtrip]] ok ls
             if {!$ok} { set pass 0 }
             foreach l $ls { lappend lines "$cn: $l" }
         }
         return [dict create pass $pass detail [join $lines \n]]
+    }
+
+    # The LEF gate as a sign-off gate: the committed LEF (or $lef) against
+    # one written from the built cell's layout, and its access points.
+    proc lef {b cell rundir {lef ""}} {
+        if {$lef eq ""} { set lef [file join $::gravik::root views lef $cell.lef] }
+        set mag [file join [file dirname [dict get $b gds]] $cell.mag]
+        set r [::gravik::lef::gate $lef $mag $cell [file join $rundir lef]]
+        return [dict create pass [expr {[dict get $r verdict] eq "pass"}] detail [join [dict get $r failures] "; "]]
+    }
+
+    # One gate by name, for the fault table and the lab checker. files: dict
+    # of inputs that replace the lab's own (schematic, lef, lib:<corner>,
+    # verilog), e.g. from a patched copy.
+    variable gates {extraction drc_magic drc_klayout lvs weights margin function lef xor liberty resim}
+    proc gate {name b cell rundir {files {}}} {
+        variable gates
+        if {$name ni $gates} { error "gravik: no gate '$name' ($gates)" }
+        set dir [file join $rundir $name]
+        switch -- $name {
+            extraction { return [extraction $b $cell [::gravik::cells::ports $cell]] }
+            drc_magic - drc_klayout { return [drc [string range $name 4 end] $b $cell $dir] }
+            lvs {
+                set sch [expr {[dict exists $files schematic] ? [dict get $files schematic] : [::gravik::cells::path $cell schematic]}]
+                return [lvs $b $cell $sch $dir [dict create ports [::gravik::cells::ports $cell]]]
+            }
+            weights { return [weights $cell [dict get $b netlists]] }
+            margin { return [margin $b $cell $dir] }
+            function {
+                set v [expr {[dict exists $files verilog] ? [dict get $files verilog] : ""}]
+                return [function $b $cell $dir $v]
+            }
+            lef { return [lef $b $cell $dir [expr {[dict exists $files lef] ? [dict get $files lef] : ""}]] }
+            xor { return [xor $b $cell $dir] }
+            liberty { return [::gravik::liberty::gate $b $cell $dir $files] }
+            resim { return [::gravik::liberty::resim_gate $b $cell $dir $files] }
+        }
     }
 }

@@ -1,5 +1,5 @@
 # Reads docs/specification.md: the rows whose first cell is a `section.key`
-# of gravik/config.tcl. Used by the format tests to hold the code to the
+# of gravik/config.tcl or of a cell's description (ports, weights). Used by the format tests to hold the code to the
 # specification.
 namespace eval ::gravik::spec {
     namespace export rows compare
@@ -30,8 +30,26 @@ namespace eval ::gravik::spec {
 
     # Differences between the specification and the configuration: a list
     # of messages, empty when they agree row for row.
+    # The configuration with the cells' values that the specification
+    # also lists: ports.<cell>, weights.<cell> (the weights with k) and
+    # targets.<cell> from the cell descriptions.
+    proc values {} {
+        set cfg $::gravik::cfg
+        foreach c [::gravik::cells::names] {
+            dict set cfg ports $c [::gravik::cells::ports $c]
+            if {[::gravik::cells::has $c targets]} {
+                dict set cfg targets $c [::gravik::cells::get $c targets]
+            }
+            if {[::gravik::cells::has $c weights]} {
+                dict set cfg weights $c [dict merge [::gravik::cells::get $c weights] \
+                                             [dict create k [::gravik::cells::get $c k]]]
+            }
+        }
+        return $cfg
+    }
+
     proc compare {{file ""} {cfg ""}} {
-        if {$cfg eq ""} { set cfg $::gravik::cfg }
+        if {$cfg eq ""} { set cfg [values] }
         set rows [rows $file]
         set msgs {}
         dict for {key value} $rows {

@@ -10,7 +10,13 @@ Run with $PYTHON_EXE (KLayout's Python module):
 taps  : tap, the cell, tap, abutted on the site grid.
 array : two rows; row 2 is mirrored about x and shares the VPWR rail with
         row 1 as standard-cell rows do. Each row: tap, cell, cell, the
-        --beside cells, tap.
+        --beside cells, tap; with --also: tap, cell, cell, the --beside
+        cells, tap, the --also cells, cell, the --beside cells rotated by
+        one, cell, tap (a second tap keeps every diffusion within the
+        latch-up distance of a tap; the cell is then on both sides of the
+        --also cells and of the beside cells, and has each of the first
+        two beside cells on its right).
+--also GDS=CELL (repeatable): another cell of the library, from its own GDS.
 --hs-gds is the GDS of the row's tap and beside cells (the hs platform's by
 default; the known-good controls pass the kit's hd GDS).
 Defaults: site 0.48, row 3.33, tap sky130_fd_sc_hs__tapvpwrvgnd_1, beside
@@ -95,7 +101,14 @@ def main():
     ap.add_argument("--row", type=float, default=ROW)
     ap.add_argument("--tap", default=TAP)
     ap.add_argument("--beside", default=HS_BESIDE)
+    ap.add_argument("--also", action="append", default=[])
     a = ap.parse_args()
+    also_specs = []
+    for spec in a.also:
+        if "=" not in spec:
+            fail("--also %s is not GDS=CELL" % spec)
+        path, name = spec.rsplit("=", 1)
+        also_specs.append((path, name))
     site, row_h = a.site, a.row
 
     os.makedirs(a.out_dir, exist_ok=True)
@@ -109,6 +122,7 @@ def main():
         tap = load_cell(ly, a.hs_gds, a.tap)
         beside = [load_cell(ly, a.hs_gds, n) for n in a.beside.split(",") if n] \
             if what == "array" else []
+        also = [load_cell(ly, p, n) for p, n in also_specs] if what == "array" else []
 
         def place(parent, c, x, y, mirror):
             """Place c with its boundary's lower left at (x, y) um;
@@ -123,7 +137,7 @@ def main():
             parent.insert(db.DCellInstArray(c.cell_index(), t))
             return b.width() * ly.dbu
 
-        for c in [cell, tap] + beside:
+        for c in [cell, tap] + beside + also:
             b, src = boundary(ly, c)
             w, h = b.width() * ly.dbu, b.height() * ly.dbu
             if not on_grid(w, site):
@@ -144,7 +158,12 @@ def main():
                 # lies on row 1's VPWR rail; its boundary spans row_h .. 2*row_h
                 y = 0.0 if row == 0 else 2 * row_h
                 x = 0.0
-                for c in [tap, cell, cell] + beside + [tap]:
+                # with --also: the beside cells again, rotated by one, and
+                # the cell after them, so that hs cells lie on both sides of
+                # it and a second one on its right
+                rot = beside[1:] + beside[:1]
+                tail = [tap] + also + [cell] + rot + [cell] if also else []
+                for c in [tap, cell, cell] + beside + tail + [tap]:
                     x += place(top, c, x, y, row == 1)
         out = os.path.join(a.out_dir, top_name + ".gds")
         ly.write(out)

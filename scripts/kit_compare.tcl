@@ -102,7 +102,8 @@ proc ::gravik::kit::deck {ours kit} {
             set edges [dict create Dis [list [list $t_dis_fall $sr 0] [list $t_reset $sr 1]]]
             foreach p $side { dict set edges $p [list [list $t_side $sr 1] [list $t_in_fall $sr 0]] }
             dict set edges $rel [list [list $t_rel $r 1] [list $t_in_fall $sr 0]]
-            lappend body [::gravik::liberty::instance $k $ports $vdd $l $edges $sub]
+            lappend body [::gravik::liberty::instance gravik__and3or3_1 $k $ports $vdd $l \
+                              [::gravik::cells::rest_state gravik__and3or3_1] $edges $sub]
             set n [string tolower $rel]$k
             lappend meas ".meas tran k${k}_d trig v($n) val=$vd rise=1 targ v(f$k) val=$vd rise=1"
             if {$who eq "ours"} {
@@ -156,7 +157,7 @@ proc ::gravik::kit::run {dir ours_netlist} {
         set area [expr {$area + [area $c]}]
     }
     dict set out size kit [list $nt $area]
-    dict set out size ours [list [transistors $ours_netlist] [::gravik::liberty::cell_area]]
+    dict set out size ours [list [transistors $ours_netlist] [::gravik::liberty::cell_area gravik__and3or3_1]]
     return $out
 }
 
@@ -251,7 +252,7 @@ proc ::gravik::kit::read_report {file} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set t0 [clock milliseconds]
     set dir [::gravik::build_dir liberty kit]
-    set nets [::gravik::liberty::fresh_netlists [file join $dir ours]]
+    set nets [::gravik::liberty::fresh_netlists [file join $dir ours] gravik__and3or3_1]
     set r [::gravik::kit::run $dir [dict get $nets $::gravik::kit::corner]]
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     set f [file join $::gravik::root docs reports kit_comparison.md]

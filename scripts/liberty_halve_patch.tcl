@@ -6,7 +6,7 @@
 # Liberty files are regenerated. Usage: tclsh scripts/liberty_halve_patch.tcl
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require gravik
-set lib [::gravik::liberty::lib_path tt_027C_1v80]
+set lib [::gravik::liberty::lib_path tt_027C_1v80 gravik__and3or3_1]
 set text [::gravik::util::readfile $lib]
 # find the timing group of A, when Ct&!B&!C, and its cell_rise row 2 (0.1 ns)
 set start [string first {when : "Ct&!B&!C";} $text]

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Prints the reports that the tests wrote to build/reports, the unmet list
+# Prints the reports that the tests wrote to build/reports, the kit
+# comparisons of docs/reports (which the kit tests rerun), the unmet list
 # (docs/unmet.md) and the listed misses with this run's result for each
 # (build/reports/misses.txt, written by tests/all.tcl). A report section
 # that is missing is an error: the script exits 1, and .ci/run counts that
@@ -9,8 +10,9 @@ package require gravik
 set dir [file join $::gravik::root build reports]
 set bad 0
 foreach {kind title} {
+    groups "CI groups of cells, in order (a group runs only after the ones before it passed; not run is not passed)"
     gates  "Gate results for the cells"
-    margin "Margin table (6 corners x 3 RC styles x fanout 1 and 4) and the transient check"
+    margin "Margin tables (6 corners x 3 RC styles x fanout 1 and 4): each crosstalk cell's victim margin and transient check, each threshold cell's trip margin"
     faults "Fault table (fixed list; every row must read 'caught')"
     block  "The routed sky130hs block: DRC and LVS"
     known_good "Known-good controls: the kit's own cells through the gates (a FAIL is a defect of the gate: its test fails, or stands as a listed miss)"
@@ -24,6 +26,9 @@ foreach {kind title} {
         continue
     }
     set t [::gravik::util::readfile $f]
+    if {$kind eq "groups"} {
+        set t [join [lmap l [split [string trimright $t \n] \n] { format "%-12s %-8s %s" {*}[split $l \t] }] \n]
+    }
     if {$kind eq "known_good"} {
         if {![regexp -line {\t(PASS|FAIL)\t} $t]} { set bad 1; puts "the known-good table has no verdict row" }
         # one block per cell, its gates in the order the levels ran them
@@ -35,6 +40,13 @@ foreach {kind title} {
     }
     puts $t
     if {$kind eq "faults" && [regexp -line {\t(MISSED|FAILED, unexpected)\t} $t]} { set bad 1; puts "a fault row is not as it must be" }
+}
+puts "==== Comparison with the kit (docs/reports/*.md, each figure rerun and compared by tests/cells/kit*.test in this run)"
+set reps [lsort [glob -nocomplain -directory [file join $::gravik::root docs reports] *.md]]
+if {![llength $reps]} { puts "MISSING: no report in docs/reports"; set bad 1 }
+foreach f $reps {
+    puts "---- [file tail $f]"
+    puts [string trimright [::gravik::util::readfile $f]]
 }
 puts "==== Unmet list (docs/unmet.md): every figure not yet met and every item of the roadmap not yet built"
 set rows [::gravik::unmet::rows]

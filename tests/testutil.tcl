@@ -41,33 +41,77 @@ proc ::gravik_test_done {} {
     close $fh
 }
 
-# The reference cell of the AND3-OR3 lab, built and extracted once per test
-# file into build/tests/<file>/ref.
-proc ::ref_build {} {
-    if {![info exists ::REF]} {
-        set d [file join $::repo build tests [file rootname [file tail [info script]]] ref]
-        set ::REF [::gravik::signoff::build [file join $::repo labs and3or3 reference.tcl] gravik__and3or3_1 $d]
+# The cells this run checks: those of the CI group in the environment
+# variable GRAVIK_GROUP (set by tests/all.tcl), or every cell when it is
+# not set. Tests of the project itself (edge cases on planted inputs that
+# name no cell of a group) run with the first group only.
+# GRAVIK_CELLS (a list of cells) narrows a test file run by hand to those
+# cells; tests/all.tcl clears it, so a CI run checks every cell.
+proc ::cells {} {
+    if {[info exists ::env(GRAVIK_GROUP)] && $::env(GRAVIK_GROUP) ne ""} {
+        set out [::gravik::cells::group $::env(GRAVIK_GROUP)]
+    } else {
+        set out [::gravik::cells::names]
     }
-    return $::REF
+    if {[info exists ::env(GRAVIK_CELLS)] && $::env(GRAVIK_CELLS) ne ""} {
+        set out [lmap c $out { if {$c in $::env(GRAVIK_CELLS)} { set c } else continue }]
+    }
+    return $out
+}
+proc ::project_tests {} {
+    return [expr {![info exists ::env(GRAVIK_GROUP)] || $::env(GRAVIK_GROUP) in {"" central}}]
+}
+# A cell's lab folder.
+proc ::lab_dir {cell} { return [file join $::repo labs [::gravik::cells::get $cell lab]] }
+
+# The reference cell of a lab (default the AND3-OR3's), built and extracted
+# once per test file into build/tests/<file>/ref/<cell>.
+proc ::ref_build {{cell gravik__and3or3_1}} {
+    if {![info exists ::REF($cell)]} {
+        set d [file join $::repo build tests [file rootname [file tail [info script]]] ref $cell]
+        set ::REF($cell) [::gravik::signoff::build [::gravik::cells::path $cell script] $cell $d]
+    }
+    return $::REF($cell)
 }
 # The reference with a fault patch applied to a copy, built and extracted.
-proc ::fault_build {name} {
-    set d [file join $::repo build tests faults $name]
-    ::gravik::signoff::patched_copy [file join $::repo tests cases faults $name.patch] [file join $d src]
-    set script [file join $d src labs and3or3 reference.tcl]
-    if {![file exists $script]} { set script [file join $::repo labs and3or3 reference.tcl] }
-    set b [::gravik::signoff::build $script gravik__and3or3_1 [file join $d run]]
+# name: a patch tests/cases/faults/<name>.patch, or a path under tests/cases.
+proc ::fault_build {name {cell gravik__and3or3_1}} {
+    set patch [file join $::repo tests cases [expr {[string match *.patch $name] ? $name : "faults/$name.patch"}]]
+    set tag [file rootname [file tail $name]]
+    set d [file join $::repo build tests faults $cell $tag]
+    ::gravik::signoff::patched_copy $patch [file join $d src]
+    set rel [file join labs [::gravik::cells::get $cell lab] [file tail [::gravik::cells::path $cell script]]]
+    set script [file join $d src $rel]
+    if {![file exists $script]} { set script [::gravik::cells::path $cell script] }
+    set b [::gravik::signoff::build $script $cell [file join $d run]]
     dict set b src [file join $d src]
     return $b
 }
-proc ::schematic {{b ""}} {
-    if {$b ne "" && [dict exists $b src] && [file exists [file join [dict get $b src] labs and3or3 gravik__and3or3_1.spice]]} {
-        return [file join [dict get $b src] labs and3or3 gravik__and3or3_1.spice]
+# The files of a patched copy that replace the lab's own: schematic,
+# verilog, lef, lib:<corner> (for ::gravik::signoff::gate).
+proc ::fault_files {b cell} {
+    set out [dict create]
+    if {![dict exists $b src]} { return $out }
+    set src [dict get $b src]
+    set lab [file join labs [::gravik::cells::get $cell lab]]
+    foreach {k f} [list schematic [file join $lab [file tail [::gravik::cells::path $cell schematic]]] \
+                       verilog [file join $lab [file tail [::gravik::cells::path $cell verilog]]] \
+                       lef [file join views lef $cell.lef]] {
+        if {[file exists [file join $src $f]]} { dict set out $k [file join $src $f] }
     }
-    return [file join $::repo labs and3or3 gravik__and3or3_1.spice]
+    foreach cn [::gravik::cells::get $cell corners] {
+        set f [file join $src views lib ${cell}__$cn.lib]
+        if {[file exists $f]} { dict set out lib:$cn $f }
+    }
+    return $out
+}
+proc ::schematic {{b ""} {cell gravik__and3or3_1}} {
+    set files [expr {$b eq "" ? {} : [fault_files $b $cell]}]
+    if {[dict exists $files schematic]} { return [dict get $files schematic] }
+    return [::gravik::cells::path $cell schematic]
 }
 # One row of the gate report printed by .ci/run.
-proc ::gate_record {gate pass {detail ""}} {
-    ::gravik::signoff::record gates [format "%-28s %-4s %s" $gate [expr {$pass ? "PASS" : "FAIL"}] $detail]
+proc ::gate_record {cell gate pass {detail ""}} {
+    ::gravik::signoff::record gates [format "%-18s %-30s %-4s %s" $cell $gate [expr {$pass ? "PASS" : "FAIL"}] $detail]
     return $pass
 }

@@ -108,25 +108,27 @@ r locali [dx 0.635] 0.44 [dx 0.805] 1.60
 r locali [dx 0.635] 1.43 [dx 1.40] 1.60
 
 # output inverter: nfet_01v8 W=0.74, pfet_01v8 W=1.12, L=0.15; its diffusion
-# ends 0.125 um inside the cell's right edge, so that the n+ and p+ implants
-# Magic grows around it stay inside the cell as the hs cells' do; the F li1
-# is widened to the left to cover the contacts and stay on its track
-r ndiff [dx 2.075] 0.40 [dx 2.755] 1.14
-r nfet [dx 2.34] 0.40 [dx 2.49] 1.14
-r pdiff [dx 2.075] 1.84 [dx 2.755] 2.96
-r pfet [dx 2.34] 1.84 [dx 2.49] 2.96
-r poly [dx 2.34] 0.27 [dx 2.49] 0.40
-r poly [dx 2.34] 1.14 [dx 2.49] 1.84
-r poly [dx 2.34] 2.96 [dx 2.49] 3.09
-foreach y {0.545 0.975} { cut ndc [dx 2.20] $y; cut ndc [dx 2.63] $y }
-foreach y {2.05 2.39 2.73} { cut pdc [dx 2.20] $y; cut pdc [dx 2.63] $y }
-r locali [dx 2.115] 0.0 [dx 2.285] 1.14         ;# nfet source to VGND
-r locali [dx 2.115] 1.885 [dx 2.285] 3.33       ;# pfet source to VPWR
-r locali [dx 2.545] 0.38 [dx 2.725] 2.90        ;# F
+# ends 0.135 um inside the cell's right edge, as the hs cells' does, so that
+# a neighbour's diffusion is 0.27 um away (the diffusion spacing) and the n+
+# and p+ implants Magic grows around it stay inside the cell; its left edge
+# is 0.27 um from the threshold inverter's. The F li1 is widened to the
+# left to cover the contacts and stays on its track
+r ndiff [dx 2.065] 0.40 [dx 2.745] 1.14
+r nfet [dx 2.33] 0.40 [dx 2.48] 1.14
+r pdiff [dx 2.065] 1.84 [dx 2.745] 2.96
+r pfet [dx 2.33] 1.84 [dx 2.48] 2.96
+r poly [dx 2.33] 0.27 [dx 2.48] 0.40
+r poly [dx 2.33] 1.14 [dx 2.48] 1.84
+r poly [dx 2.33] 2.96 [dx 2.48] 3.09
+foreach y {0.545 0.975} { cut ndc [dx 2.19] $y; cut ndc [dx 2.62] $y }
+foreach y {2.05 2.39 2.73} { cut pdc [dx 2.19] $y; cut pdc [dx 2.62] $y }
+r locali [dx 2.105] 0.0 [dx 2.275] 1.14         ;# nfet source to VGND
+r locali [dx 2.105] 1.885 [dx 2.275] 3.33       ;# pfet source to VPWR
+r locali [dx 2.535] 0.38 [dx 2.725] 2.90        ;# F
 # FI gate contact
-r poly [dx 2.07] 1.32 [dx 2.49] 1.65
-cut pc [dx 2.205] 1.485
-r locali [dx 1.585] 1.40 [dx 2.37] 1.57
+r poly [dx 2.06] 1.32 [dx 2.48] 1.65
+cut pc [dx 2.195] 1.485
+r locali [dx 1.585] 1.40 [dx 2.36] 1.57
 
 # ---------------------------------------------------------------- coupling
 # Fingers: finger i at x = xf + 0.28 i, 0.14 um wide, on met1 and met2.

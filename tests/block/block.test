@@ -1,7 +1,10 @@
 # Gate 8: the routed sky130hs block (block/block.v with four
-# gravik__and3or3_1) passes DRC with both tools and netgen LVS on the merged
-# GDS. The flow runs once per CI run: ::gravik::block::flow keeps its result
-# in build/block/gravik, keyed by its inputs, and block_faults.test reuses it.
+# gravik__and3or3_1 gates and three gravik__thinv_1 threshold inverters)
+# passes DRC with both tools and netgen LVS on the merged GDS. The flow runs
+# once per CI run: ::gravik::block::flow keeps its result in
+# build/block/gravik, keyed by its inputs, and block_faults.test reuses it.
+# The block's gravik cells are the module names of block/block.v that have
+# a cell description; block-cells-1 holds the list this file covers.
 source [file join [file dirname [info script]] .. testutil.tcl]
 if {![namespace exists ::gravik::block]} { source [file join $::repo gravik block.tcl] }
 
@@ -10,6 +13,11 @@ set so_err ""
 if {[catch {::gravik::block::signoff $variant} so]} {
     set so_err $so
     set so {}
+}
+if {[catch {::gravik::block::gravik_cells} block_cells]} {
+    set cells_err $block_cells
+    set block_cells {}
+    puts "the gravik cells of block/block.v could not be read: $cells_err"
 }
 puts "block sign-off: [expr {$so_err eq "" ? [::gravik::block::report $so] : "ERROR $so_err"}]"
 ::gravik::signoff::record block [expr {$so_err eq "" ? [::gravik::block::report $so] : "the block sign-off did not run: $so_err"}]
@@ -25,13 +33,14 @@ test block-flow-1 "the flow routed the real cell's block and wrote the merged GD
         [string match [file join $::repo build block]/* [so flow gds]]
 } -result {gravik 1 1 1}
 
-test block-flow-2 "the flow ran on the platform copy under build/block with the hd layer map" -body {
+test block-flow-2 "the flow ran on the platform copy under build/block with the hd layer map, the gravik cells placed" -body {
     set lyt [::gravik::util::readfile [file join [so flow dir] platform sky130hs.lyt]]
     set log [::gravik::util::readfile [file join [so flow dir] flow.log]]
     list [regexp {<routing-datatype-string>20<} $lyt] \
         [expr {[string first [file join [so flow dir] platform] $log] >= 0}] \
-        [regexp -line {^gravik: set_dont_touch on 14 instances$} $log]
-} -result {1 1 1}
+        [regexp -line {^gravik: set_dont_touch on 17 instances$} $log] \
+        [llength [regexp -all -inline -line {^gravik: placed [gt][0-9] at [0-9.]+ [0-9.]+ R0$} $log]]
+} -result {1 1 1 7}
 
 # ---- SDC: what the flow read (and wrote back in 6_final.sdc) against the
 # block values of gravik/config.tcl
@@ -98,9 +107,17 @@ test block-netlist-1 "every instance of block.v is in the routed netlist with it
         lappend got $i [expr {[dict exists $insts $i] ? [lindex [dict get $insts $i] 0] : "missing"}]
     }
     set got
-} -result {ib_a sky130_fd_sc_hs__buf_2 ib_b sky130_fd_sc_hs__buf_2 ib_c sky130_fd_sc_hs__buf_2 ib_e sky130_fd_sc_hs__buf_2 ib_ct sky130_fd_sc_hs__buf_2 ib_dis sky130_fd_sc_hs__buf_2 g0 gravik__and3or3_1 g1 gravik__and3or3_1 g2 gravik__and3or3_1 g3 gravik__and3or3_1 ob_0 sky130_fd_sc_hs__buf_2 ob_1 sky130_fd_sc_hs__buf_2 ob_2 sky130_fd_sc_hs__buf_2 ob_3 sky130_fd_sc_hs__buf_2}
+} -result {ib_a sky130_fd_sc_hs__buf_2 ib_b sky130_fd_sc_hs__buf_2 ib_c sky130_fd_sc_hs__buf_2 ib_e sky130_fd_sc_hs__buf_2 ib_ct sky130_fd_sc_hs__buf_2 ib_dis sky130_fd_sc_hs__buf_2 g0 gravik__and3or3_1 g1 gravik__and3or3_1 g2 gravik__and3or3_1 g3 gravik__and3or3_1 t0 gravik__thinv_1 t1 gravik__thinv_1 t2 gravik__thinv_1 ob_0 sky130_fd_sc_hs__buf_2 ob_1 sky130_fd_sc_hs__buf_2 ob_2 sky130_fd_sc_hs__buf_2 ob_3 sky130_fd_sc_hs__buf_2}
 
-test block-netlist-2 "the gates are wired as block.v and every power pin is on VDD or VSS" -body {
+test block-report-1 "the sign-off report lists every instance of block.v with its master, as the netlist has it" -body {
+    set want {}
+    dict for {i mp} [instances [so netlist]] { if {$i in $::gravik::block::instances} { dict set want $i [lindex $mp 0] } }
+    list [llength [so instances]] [lsearch -all -index 1 [so instances] missing] \
+        [expr {[join [lmap im [so instances] { dict get $want [lindex $im 0] }]] eq [join [lmap im [so instances] { lindex $im 1 }]]}] \
+        [regexp -line {^instances of block/block.v \(17\): ib_a sky130_fd_sc_hs__buf_2, .*, t2 gravik__thinv_1, .*ob_3 sky130_fd_sc_hs__buf_2$} [::gravik::block::report $::so]]
+} -result {17 {} 1 1}
+
+test block-netlist-2 "the gravik cells are wired as block.v and every power pin is on VDD or VSS" -body {
     set insts [instances [so netlist]]
     set bad {}
     dict for {i mp} $insts {
@@ -115,8 +132,12 @@ test block-netlist-2 "the gates are wired as block.v and every power pin is on V
         set pins [lindex [dict get $insts $i] 1]
         lappend g [lmap p {A B C Ct Dis F} { dict get $pins $p }]
     }
+    foreach i {t0 t1 t2 ob_0 ob_1 ob_2 ob_3} {
+        set pins [lindex [dict get $insts $i] 1]
+        lappend g [lmap p [expr {[string match t* $i] ? {A Y} : {A X}}] { dict get $pins $p }]
+    }
     list $bad $g
-} -result {{} {{a_i b_i c_i ct_i dis_i f0} {b_i c_i e_i ct_i dis_i f1} {c_i e_i a_i ct_i dis_i f2} {f0 f1 f2 ct_i dis_i f3}}}
+} -result {{} {{a_i b_i c_i ct_i dis_i f0} {b_i c_i e_i ct_i dis_i f1} {c_i e_i a_i ct_i dis_i f2} {f0 f1 f2 ct_i dis_i f3} {f0 n0} {f1 n1} {f2 n2} {n0 y0} {n1 y1} {n2 y2} {f3 y3}}}
 
 test block-netlist-3 "the only other cells are the taps and fills of gravik/config.tcl" -body {
     set insts [instances [so netlist]]
@@ -136,9 +157,17 @@ test block-gds-1 "routing is on 68-72/20, no shape of the top on another layer, 
     list [so audit ok] [so audit why]
 } -result {1 {}}
 
-test block-gds-2 "the merged GDS holds the real cell" -body {
-    dict get [so audit cells] gravik__and3or3_1
-} -result shapes
+test block-cells-1 "the gravik cells of block.v, which this file covers: the gates and the threshold inverter" -body {
+    ::gravik::block::gravik_cells
+} -result {gravik__and3or3_1 gravik__thinv_1}
+
+test block-gds-2 "the merged GDS holds every gravik cell of the block, each with shapes" -body {
+    lmap c $block_cells { list $c [expr {[dict exists [so audit cells] $c] ? [dict get [so audit cells] $c] : "missing"}] }
+} -result {{gravik__and3or3_1 shapes} {gravik__thinv_1 shapes}}
+
+test block-cells-2 "the routed netlist instantiates every gravik cell of the block and no other" -body {
+    list [so coverage ok] [so coverage why] [lsort [so coverage cells]]
+} -result {1 {} {gravik__and3or3_1 gravik__thinv_1}}
 
 test block-drc-magic "Magic full DRC of 6_final.gds: 0 errors" -body {
     list [so drc magic count] [so drc magic why]
@@ -154,6 +183,17 @@ test block-lvs "netgen: extracted 6_final.gds against the routed netlist: circui
 
 test block-signoff "the sign-off verdict" -body { so passed } -result 1
 
+# one row of the gate report for each gravik cell of the block
+foreach c $block_cells {
+    if {$so_err ne ""} {
+        gate_record $c "8 routed block (DRC x2, LVS)" 0 "the block sign-off did not run: $so_err"
+        continue
+    }
+    set n 0
+    dict for {i mp} [instances [so netlist]] { if {[lindex $mp 0] eq $c} { incr n } }
+    gate_record $c "8 routed block (DRC x2, LVS)" [so passed] \
+        "$n instances; Magic [so drc magic count], KLayout [so drc klayout count] errors; LVS [expr {[so lvs match] ? "match" : [join [so lvs why] {; }]}]"
+}
 if {$so_err eq ""} {
     puts "block times (s): [so seconds]"
 }

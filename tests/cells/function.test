@@ -1,8 +1,8 @@
-# Function gate (gate 5) and the transient victim check of gravik__and3or3_1.
-# The cell is built from labs/and3or3/reference.tcl into build/function/cell
-# and extracted with parasitics (nom, hrhc) into build/function/extract; the
-# Verilog model is labs/and3or3/gravik__and3or3_1.v. Without any of them
-# every test here fails: nothing is skipped.
+# Function gate (gate 5) of each cell and the transient victim check of
+# gravik__and3or3_1. Each cell is built from its lab's reference script
+# into build/function/<cell>/cell and extracted with parasitics (nom,
+# hrhc) into build/function/<cell>/extract; the Verilog model is the lab's.
+# Without any of them every test here fails: nothing is skipped.
 source [file join [file dirname [info script]] .. testutil.tcl]
 if {[info commands ::gravik::function::run] eq ""} {
     # gravik/pkgIndex.tcl does not list function.tcl (yet)
@@ -14,9 +14,9 @@ namespace eval fnt {
     variable dir [file join $::repo build function]
     variable cases [file join $::repo tests cases function]
     variable vmodel [file join $::repo labs and3or3 gravik__and3or3_1.v]
-    variable nl {}
-    variable setup_error ""
-    variable gate {}
+    variable nl [dict create]
+    variable setup_error [dict create]
+    variable gate [dict create]
     variable times {}
 }
 proc fnt::rundir {args} {
@@ -37,21 +37,35 @@ proc fnt::timed {what script} {
 }
 # The extracted netlists (dict rc -> path); the setup's error again if
 # the build or the extraction failed.
-proc fnt::netlists {} {
+proc fnt::netlists {{cell gravik__and3or3_1}} {
     variable setup_error; variable nl
-    if {$setup_error ne ""} { error "setup failed: $setup_error" }
-    return $nl
+    if {![dict exists $nl $cell] && ![dict exists $setup_error $cell]} { setup $cell }
+    if {[dict exists $setup_error $cell]} { error "setup failed: [dict get $setup_error $cell]" }
+    return [dict get $nl $cell]
 }
-# The gate's result on the real inputs, run once.
-proc fnt::gate {} {
-    variable gate; variable vmodel
-    if {$gate eq ""} {
-        set nl [netlists]
-        set gate [timed "gate: 2 ngspice corners + iverilog" {
-            ::gravik::function::gate $nl $vmodel [rundir gate]
+# The gate's result on the real inputs, run once per cell.
+proc fnt::gate {{cell gravik__and3or3_1}} {
+    variable gate
+    if {![dict exists $gate $cell]} {
+        set n [netlists $cell]
+        dict set gate $cell [timed "$cell gate: 2 ngspice corners + iverilog" {
+            ::gravik::function::gate $cell $n [::gravik::cells::path $cell verilog] [rundir gate_$cell]
         }]
     }
-    return $gate
+    return [dict get $gate $cell]
+}
+# build and extraction of a cell, once
+proc fnt::setup {cell} {
+    variable dir; variable nl; variable setup_error
+    timed "$cell build + extraction nom/hrhc" {
+        if {[catch {
+            set d [::gravik::template::build [::gravik::cells::path $cell script] $cell [file join $dir $cell cell]]
+            foreach rc {nom hrhc} {
+                dict set nl $cell $rc [::gravik::extract::rc_netlist [file join $d $cell.gds] \
+                    $cell $rc [file join $dir $cell extract]]
+            }
+        } msg]} { dict set setup_error $cell $msg }
+    }
 }
 # A patched copy of $file (patch from tests/cases/function) in $d.
 proc fnt::patched {file patch d} {
@@ -62,40 +76,33 @@ proc fnt::patched {file patch d} {
     return $out
 }
 
-# build and extraction, once
-fnt::timed "build + extraction nom/hrhc" {
-    if {[catch {
-        set d [::gravik::template::build [file join $::repo labs and3or3 reference.tcl] \
-            $fnt::cell [file join $fnt::dir cell]]
-        foreach rc {nom hrhc} {
-            dict set fnt::nl $rc [::gravik::extract::rc_netlist [file join $d $fnt::cell.gds] \
-                $fnt::cell $rc [file join $fnt::dir extract]]
-        }
-    } msg]} { set fnt::setup_error $msg }
-}
-
 # ---------------------------------------------------------------- the gate
 
-test function-1.1 "all 16 cases agree (ngspice tt and ss corners, Verilog, F = !Dis & (Ct ? A|B|C : A&B&C))" -body {
-    set g [fnt::gate]
-    puts [dict get $g table]
-    gate_record "5 function (16 cases, 2 corners)" [dict get $g ok] [join [dict get $g failures] "; "]
-    ::gravik::signoff::record gates "function table:\n[dict get $g table]"
-    list [dict get $g ok] [dict get $g failures]
-} -result {1 {}}
+foreach cell [cells] {
+    set ncase [llength [::gravik::function::cases $cell]]
+    test function-1.1-$cell "$cell: all $ncase cases agree (ngspice tt and ss corners, Verilog, the description's function)" -body {
+        set g [fnt::gate $cell]
+        puts [dict get $g table]
+        gate_record $cell "5 function ($ncase cases, 2 corners)" [dict get $g ok] [join [dict get $g failures] "; "]
+        ::gravik::signoff::record gates "$cell function table:\n[dict get $g table]"
+        list [dict get $g ok] [dict get $g failures]
+    } -result {1 {}}
 
-test function-1.2 "both liberty corners ran, 16 decided cases each, F voltages at the rails" -body {
-    set g [fnt::gate]
-    set out {}
-    foreach cr [dict get $g corners] {
-        set n 0
-        foreach r [dict get $cr rows] {
-            if {[dict get $r f] in {0 1} && [dict get $r fd] eq "0"} { incr n }
+    test function-1.2-$cell "$cell: both liberty corners ran, $ncase decided cases each, the output at the rails" -body {
+        set g [fnt::gate $cell]
+        set out {}
+        foreach cr [dict get $g corners] {
+            set n 0
+            foreach r [dict get $cr rows] {
+                if {[dict get $r f] in {0 1} && [dict get $r fd] eq [dict get $r exp_rest]} { incr n }
+            }
+            lappend out [dict get $cr corner] $n
         }
-        lappend out [dict get $cr corner] $n
-    }
-    set out
-} -result {tt_027C_1v80 16 ss_125C_1v60 16}
+        set out
+    } -result [list tt_027C_1v80 $ncase ss_125C_1v60 $ncase]
+}
+
+if {![project_tests]} { gravik_test_done; cleanupTests; return }
 
 # ---------------------------------------------------------------- victim
 
@@ -104,10 +111,10 @@ test function-2.1 "victim levels: k set {A B C} peaks before FI switches; {A B} 
     puts [dict get $g victims]
     set out {}
     foreach cr [dict get $g corners] {
-        set k [::gravik::function::row_of_set $cr {A B C}]
+        set k [::gravik::function::row_of_set $fnt::cell $cr {A B C}]
         lappend out [expr {[dict get $k tfi] ne "" && [dict get $k tpk] < [dict get $k tfi]}]
         foreach s {{A B} Ct} {
-            set r [::gravik::function::row_of_set $cr $s]
+            set r [::gravik::function::row_of_set $fnt::cell $cr $s]
             lappend out [list [dict get $r tfi] [dict get $r f]]
         }
     }
@@ -117,7 +124,7 @@ test function-2.1 "victim levels: k set {A B C} peaks before FI switches; {A B} 
 test function-2.2 "victim check against the margin formula and trip at both corners" -body {
     set g [fnt::gate]
     set nl [fnt::netlists]
-    set wts [::gravik::cfg weights $fnt::cell]
+    set wts [dict merge [::gravik::cells::get $fnt::cell weights] [dict create k [::gravik::cells::get $fnt::cell k]]]
     set out {}
     foreach cr [dict get $g corners] {
         set cn [dict get $cr corner]
@@ -125,10 +132,10 @@ test function-2.2 "victim check against the margin formula and trip at both corn
         set n [dict get $nl [dict get $c rc]]
         set s [::gravik::margin::simulate $n $fnt::cell [dict get $c process] [dict get $c temp] \
             [dict get $c vdd] [fnt::rundir margin_$cn]]
-        set cc [::gravik::margin::couplings $n [dict keys [dict remove $wts k]]]
+        set cc [::gravik::margin::couplings $n [dict keys [dict remove $wts k]] Vi]
         set f [::gravik::margin::formula $cc [dict remove $wts k] [dict get $wts k] \
             [dict get $s cint] [dict get $c vdd] [dict get $s vtrip]]
-        lassign [::gravik::function::victim_check [::gravik::function::victims $cr] $f $wts \
+        lassign [::gravik::function::victim_check [::gravik::function::victims $fnt::cell $cr] $f $wts \
             [dict get $s vtrip]] ok lines
         puts "  $cn (Vtrip [format %.4f [dict get $s vtrip]] V, Cint [format %.3f [expr {[dict get $s cint]*1e15}]] fF):"
         foreach l $lines { puts "    $l" }
@@ -143,7 +150,7 @@ proc fnt::synthetic {dpk1 dpk0 dset1 dset0} {
     # vtrip - beyond - dset0; the formula's sets peak at vk + dpk1, vk1 + dpk0
     set tol [expr {[::gravik::cfg margin formula_vs_transient_mv] / 1000.0}]
     set beyond [expr {[::gravik::cfg margin settled_beyond_trip_mv] / 1000.0}]
-    set wts [::gravik::cfg weights $fnt::cell]
+    set wts [dict merge [::gravik::cells::get $fnt::cell weights] [dict create k [::gravik::cells::get $fnt::cell k]]]
     set w [dict remove $wts k]
     set vtrip 0.65
     set formula [dict create vk 0.8 vk1 0.5 set_k {A B C} set_k1 {Ct}]
@@ -171,7 +178,7 @@ test function-2.3 "victim check limits: just inside passes, just past fails, on 
 } -result {1 1 0 1 0 1 0 1 0 0 0}
 
 test function-2.4 "victim check fails when a weight-k peak comes after FI switched, or FI never switched" -body {
-    set wts [::gravik::cfg weights $fnt::cell]
+    set wts [dict merge [::gravik::cells::get $fnt::cell weights] [dict create k [::gravik::cells::get $fnt::cell k]]]
     set w [dict remove $wts k]
     set beyond [expr {[::gravik::cfg margin settled_beyond_trip_mv] / 1000.0}]
     set formula [dict create vk 0.8 vk1 0.5 set_k {A B C} set_k1 {Ct}]
@@ -194,7 +201,7 @@ test function-2.4 "victim check fails when a weight-k peak comes after FI switch
 # ---------------------------------------------------------------- inputs
 
 test function-3.1 "missing netlist fails" -body {
-    ::gravik::function::run [file join $fnt::dir nonexistent.spice] tt_027C_1v80 [fnt::rundir missing]
+    ::gravik::function::run $fnt::cell [file join $fnt::dir nonexistent.spice] tt_027C_1v80 [fnt::rundir missing]
 } -returnCodes error -match glob -result {*no netlist*}
 
 test function-3.2 "netlist without the cell's .subckt fails" -body {
@@ -202,7 +209,7 @@ test function-3.2 "netlist without the cell's .subckt fails" -body {
     set t [::gravik::util::readfile [dict get [fnt::netlists] nom]]
     regsub -line {^\.subckt .*$} $t "* header cut" t
     set f [::gravik::util::writefile [file join $d $fnt::cell.spice] $t]
-    ::gravik::function::run $f tt_027C_1v80 $d
+    ::gravik::function::run $fnt::cell $f tt_027C_1v80 $d
 } -returnCodes error -match glob -result {*has no .subckt gravik__and3or3_1*}
 
 test function-3.3 "netlist with a cut device line fails in ngspice" -body {
@@ -211,7 +218,7 @@ test function-3.3 "netlist with a cut device line fails in ngspice" -body {
     # the first transistor loses its model and sizes
     if {![regsub -line {^(X\S+ \S+ \S+ \S+ \S+) sky130_fd_pr__\S+ .*$} $t {\1} t]} { error "no device line to cut" }
     set f [::gravik::util::writefile [file join $d $fnt::cell.spice] $t]
-    ::gravik::function::run $f tt_027C_1v80 $d
+    ::gravik::function::run $fnt::cell $f tt_027C_1v80 $d
 } -returnCodes error -match glob -result {*ngspice*}
 
 test function-3.4 "netlist with the ports in another order fails" -body {
@@ -219,15 +226,15 @@ test function-3.4 "netlist with the ports in another order fails" -body {
     set t [::gravik::util::readfile [dict get [fnt::netlists] nom]]
     if {![regsub -line {^(\.subckt gravik__and3or3_1) A B } $t {\1 B A } t]} { error "no header to change" }
     set f [::gravik::util::writefile [file join $d $fnt::cell.spice] $t]
-    ::gravik::function::run $f tt_027C_1v80 $d
+    ::gravik::function::run $fnt::cell $f tt_027C_1v80 $d
 } -returnCodes error -match glob -result {*ports*B A C*expected*A B C*}
 
 test function-3.5 "an unknown corner fails" -body {
-    ::gravik::function::run [dict get [fnt::netlists] nom] nokit_027C_1v80 [fnt::rundir badcorner]
+    ::gravik::function::run $fnt::cell [dict get [fnt::netlists] nom] nokit_027C_1v80 [fnt::rundir badcorner]
 } -returnCodes error -match glob -result {*no configuration value*}
 
 test function-3.6 "missing Verilog model fails" -body {
-    ::gravik::function::verilog [file join $fnt::dir nonexistent.v] [fnt::rundir vmissing]
+    ::gravik::function::verilog $fnt::cell [file join $fnt::dir nonexistent.v] [fnt::rundir vmissing]
 } -returnCodes error -match glob -result {*no Verilog model*}
 
 test function-3.7 "garbled Verilog model (cut after the port list) fails" -body {
@@ -236,7 +243,7 @@ test function-3.7 "garbled Verilog model (cut after the port list) fails" -body 
     set i [string first "input" $t]
     if {$i < 0} { error "no input declaration in $fnt::vmodel" }
     set f [::gravik::util::writefile [file join $d $fnt::cell.v] [string range $t 0 [expr {$i - 1}]]]
-    ::gravik::function::verilog $f $d
+    ::gravik::function::verilog $fnt::cell $f $d
 } -returnCodes error -match glob -result {*iverilog failed*}
 
 # ---------------------------------------------------------------- planted faults
@@ -245,8 +252,8 @@ test function-4.1 "planted fault: Verilog model with Ct=1 as AND3 fails on cases
     set g [fnt::gate]
     set d [fnt::rundir vfault]
     set v [fnt::patched $fnt::vmodel verilog_ct_and3.patch $d]
-    set vr [::gravik::function::verilog $v $d]
-    lassign [::gravik::function::compare [dict get $g corners] $vr] ok fails
+    set vr [::gravik::function::verilog $fnt::cell $v $d]
+    lassign [::gravik::function::compare $fnt::cell [dict get $g corners] $vr] ok fails
     set bad {}
     foreach l $fails {
         if {![regexp {^case ([0-9]+) .*: Verilog F=0, expected 1$} $l -> i]} { error "unexpected failure line: $l" }
@@ -259,10 +266,10 @@ test function-4.2 "planted fault: undriven F in the Verilog model is undecided i
     set g [fnt::gate]
     set d [fnt::rundir vundriven]
     set v [fnt::patched $fnt::vmodel verilog_f_undriven.patch $d]
-    set vr [::gravik::function::verilog $v $d]
+    set vr [::gravik::function::verilog $fnt::cell $v $d]
     set und 0
     foreach r $vr { if {[dict get $r f] eq "undecided" && [dict get $r fd] eq "undecided"} { incr und } }
-    lassign [::gravik::function::compare [dict get $g corners] $vr] ok fails
+    lassign [::gravik::function::compare $fnt::cell [dict get $g corners] $vr] ok fails
     list $ok $und [llength $fails]
 } -result {0 16 32}
 
@@ -277,7 +284,7 @@ test function-4.3 "planted fault: ngspice F of case 9 held mid-rail is undecided
         $ip eval {package require gravik}
         $ip eval [list source $fn]
         set cr [fnt::timed "ngspice tt with the planted fault" {
-            $ip eval [list ::gravik::function::run $nl tt_027C_1v80 $d]
+            $ip eval [list ::gravik::function::run $fnt::cell $nl tt_027C_1v80 $d]
         }]
     } finally { interp delete $ip }
     set und {}
@@ -287,10 +294,10 @@ test function-4.3 "planted fault: ngspice F of case 9 held mid-rail is undecided
         }
     }
     set vr {}
-    foreach case [::gravik::function::cases] {
-        lappend vr [dict create f [::gravik::function::expected $case] fd 0]
+    foreach case [::gravik::function::cases $fnt::cell] {
+        lappend vr [dict create f [::gravik::function::expected $fnt::cell $case] fd 0]
     }
-    lassign [::gravik::function::compare [list $cr] $vr] ok fails
+    lassign [::gravik::function::compare $fnt::cell [list $cr] $vr] ok fails
     list $ok $und [llength $fails] [string match "case 9 *F=undecided*" [lindex $fails 0]]
 } -result {0 {9 0.50} 1 1}
 
@@ -301,18 +308,18 @@ proc fnt::corner_with {i v} {
     set vdd 1.8
     set rows {}
     set k 0
-    foreach case [::gravik::function::cases] {
-        set e [::gravik::function::expected $case]
+    foreach case [::gravik::function::cases $fnt::cell] {
+        set e [::gravik::function::expected $fnt::cell $case]
         set fv [expr {$k == $i ? $v : $e * $vdd}]
         lappend rows [dict create case $k f [::gravik::function::classify $fv $vdd] fv $fv \
             fd 0 fdv 0.0 vpre 0.0 vpk 0.0 tpk 0.0 vset 0.0 tfi ""]
         incr k
     }
     set vr {}
-    foreach case [::gravik::function::cases] {
-        lappend vr [dict create f [::gravik::function::expected $case] fd 0]
+    foreach case [::gravik::function::cases $fnt::cell] {
+        lappend vr [dict create f [::gravik::function::expected $fnt::cell $case] fd 0]
     }
-    return [lindex [::gravik::function::compare [list [dict create corner synthetic vdd $vdd rows $rows]] $vr] 0]
+    return [lindex [::gravik::function::compare $fnt::cell [list [dict create corner synthetic vdd $vdd rows $rows]] $vr] 0]
 }
 test function-5.1 "F thresholds: just inside passes, just past fails, for a 0 case and a 1 case" -body {
     set lo [expr {$::gravik::function::low_frac * 1.8}]

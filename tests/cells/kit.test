@@ -15,7 +15,7 @@ set abs_ps [::gravik::cfg liberty regen_abs_ps]
 
 set t0 [clock milliseconds]
 set run_err [catch {
-    set nets [::gravik::liberty::fresh_netlists [file join $kdir ours]]
+    set nets [::gravik::liberty::fresh_netlists [file join $kdir ours] gravik__and3or3_1]
     set fresh [::gravik::kit::run $kdir [dict get $nets $::gravik::kit::corner]]
     set ffile [file join $kdir fresh.md]
     ::gravik::util::writefile $ffile [::gravik::kit::report $fresh "2000-01-01 00:00 UTC" "fresh"]\n
@@ -91,6 +91,6 @@ test kit-nokit "a kit cell that is not in the GDS is an error" -body {
     ::gravik::kit::extract [file join $kdir nokit] {nokit__and3_1}
 } -returnCodes error -match glob -result {gravik: cell nokit__and3_1 is not in*}
 
-gate_record "6 kit comparison" [expr {$::tcltest::numTests(Failed) == 0 && $::tcltest::numTests(Passed) > 0}] "report figures = fresh ngspice run (hs and3_1+or3_1+mux2_1 extracted)"
+gate_record gravik__and3or3_1 "6 kit comparison" [expr {$::tcltest::numTests(Failed) == 0 && $::tcltest::numTests(Passed) > 0}] "report figures = fresh ngspice run (hs and3_1+or3_1+mux2_1 extracted)"
 gravik_test_done
 cleanupTests

@@ -1,15 +1,13 @@
-# LEF view step (gate 6) of gravik__and3or3_1: Magic's LEF of the cell built
-# from labs/and3or3/reference.tcl, the committed views/lef/gravik__and3or3_1.lef
-# (must equal the freshly written one, text for text), the pin access check
-# on the li1 track grid, and planted faults. The cell is built into
+# LEF view step (gate 6): for each cell, Magic's LEF of the cell built from
+# its lab's reference script against the committed views/lef/<cell>.lef
+# (must equal the freshly written one, text for text) and the pin access
+# check on the li1 track grid; then, on gravik__and3or3_1, the writer's and
+# reader's details and planted faults. The cell is built into
 # build/lef/tests/<process id>/cell; if the build fails, every test that
 # needs it fails: nothing is skipped.
 #
 # To rewrite the committed view after the layout changed:
-#   tclsh -c 'lappend auto_path .; package require gravik
-#     ::gravik::template::build labs/and3or3/reference.tcl gravik__and3or3_1 build/lef/cell
-#     file copy -force [::gravik::lef::write build/lef/cell/gravik__and3or3_1.mag \
-#         gravik__and3or3_1 build/lef/view] views/lef/gravik__and3or3_1.lef'
+#   tclsh scripts/lef_generate.tcl CELL
 source [file join [file dirname [info script]] .. testutil.tcl]
 source [file join $::repo tests cases lef synth.tcl]
 
@@ -68,6 +66,21 @@ proc left::sv {name opts {glob ""}} {
     return fail
 }
 
+# ------------------------------------------------------------ every cell
+foreach cell [cells] {
+    test lef-1.3-$cell "$cell: LEF gate on the committed LEF: equal to the one written from the layout, access points on every signal pin" -body {
+        set d [left::rundir cell_$cell]
+        ::gravik::template::build [::gravik::cells::path $cell script] $cell $d
+        set g [left::timed "$cell lef gate (write, compare, access)" {
+            ::gravik::lef::gate [file join $::repo views lef $cell.lef] [file join $d $cell.mag] $cell [left::rundir gate_$cell]
+        }]
+        dict for {p pts} [dict get $g access points] { puts "    access $p: $pts" }
+        gate_record $cell "6 LEF (equal, pin access)" [expr {[dict get $g verdict] eq "pass"}] [join [dict get $g failures] "; "]
+        list [dict get $g verdict] [dict get $g failures]
+    } -result {pass {}}
+}
+if {![project_tests]} { gravik_test_done; cleanupTests; return }
+
 # ------------------------------------------------------------ setup
 if {[catch {
     left::timed "build cell (Magic)" {
@@ -96,15 +109,6 @@ test lef-1.2 "the committed LEF equals the freshly written one (nothing normalis
     set c [::gravik::lef::compare $left::committed $f $left::cell]
     list [dict get $c equal] [dict get $c lines] [dict get $c offshape]
 } -result {1 {} {}}
-
-test lef-1.3 "LEF gate on the committed LEF: pass (access points on every signal pin)" -body {
-    set g [left::timed "lef gate (write, compare, access)" {
-        ::gravik::lef::gate $left::committed [left::mag] $left::cell [left::rundir gate]
-    }]
-    dict for {p pts} [dict get $g access points] { puts "    access $p: $pts" }
-    gate_record "6 LEF (equal, pin access)" [expr {[dict get $g verdict] eq "pass"}] [join [dict get $g failures] "; "]
-    list [dict get $g verdict] [dict get $g failures]
-} -result {pass {}}
 
 test lef-1.4 "every signal pin keeps li1 PORT geometry; aggressor pins keep met1/met2 as PORT" -body {
     set m [dict get [::gravik::lef::read_file $left::committed] $left::cell]

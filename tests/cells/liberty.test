@@ -1,69 +1,80 @@
-# Gate 6 (Liberty): regeneration check. The committed views/lib/*.lib must
-# equal, figure by figure, Liberty files regenerated now from a fresh build
-# and extraction of the cell, within gravik/config.tcl's regeneration
+# Gate 6 (Liberty): regeneration check. Each cell's committed
+# views/lib/<cell>__<corner>.lib must equal, figure by figure, Liberty
+# files regenerated now from a fresh build and extraction of the cell, within gravik/config.tcl's regeneration
 # tolerance (regen_rel_pct, or regen_abs_ps for times); a table or figure
-# on one side only fails. Also: the check's limits on both sides, the
-# deliberate test bug halve_delay.patch, garbled and missing inputs, and
+# on one side only fails. Also, on gravik__and3or3_1: the check's limits
+# on both sides, the deliberate test bug halve_delay.patch, garbled and missing inputs, and
 # the ngspice runner's failures.
 source [file join [file dirname [info script]] .. testutil.tcl]
 
-set cell gravik__and3or3_1
 set cases [file join $::testdir cases liberty]
-set rdir [::gravik::build_dir liberty test_regen]
 set corners [::gravik::liberty::corners]
 set rel [::gravik::cfg liberty regen_rel_pct]
 set abs_ns [expr {[::gravik::cfg liberty regen_abs_ps] / 1000.0}]
 
-# fresh netlists and both corners regenerated once for this file
-set t0 [clock milliseconds]
-set regen_err [catch {
-    set nets [::gravik::liberty::fresh_netlists [file join $rdir netlists]]
-    set fresh [dict create]
-    foreach cn $corners { dict set fresh $cn [file join $rdir fresh_$cn.lib] }
-    foreach f [dict values $fresh] { file delete -force $f }
-    ::gravik::liberty::generate_all $nets $fresh {} test_regen
-} regen_msg]
-puts "liberty.test: regeneration of [llength $corners] corners took [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
-proc need {} {
-    global regen_err regen_msg
-    if {$regen_err} { error "regeneration failed: $regen_msg" }
+# fresh netlists and every corner of a cell regenerated once for this file
+proc regen {cell} {
+    if {![info exists ::REGEN($cell)]} {
+        set rdir [::gravik::build_dir liberty test_regen $cell]
+        set t0 [clock milliseconds]
+        set err [catch {
+            set nets [::gravik::liberty::fresh_netlists [file join $rdir netlists] $cell]
+            set fresh [dict create]
+            foreach cn [::gravik::cells::get $cell corners] { dict set fresh $cn [file join $rdir fresh_$cn.lib] }
+            foreach f [dict values $fresh] { file delete -force $f }
+            ::gravik::liberty::generate_all $cell $nets $fresh {} test_regen
+        } msg]
+        puts "liberty.test: regeneration of $cell took [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+        set ::REGEN($cell) [expr {$err ? [dict create error $msg] : [dict create nets $nets fresh $fresh]}]
+    }
+    if {[dict exists $::REGEN($cell) error]} { error "regeneration failed: [dict get $::REGEN($cell) error]" }
+    return $::REGEN($cell)
 }
 
-foreach cn $corners {
-    test liberty-regen-$cn "committed $cn Liberty equals the regenerated one" -body {
-        need
-        ::gravik::liberty::check_regen [::gravik::liberty::lib_path $cn] [dict get $fresh $cn]
-    } -result {}
-    test liberty-header-$cn "$cn Liberty header: units, thresholds, operating conditions from config" -body {
-        set flat [::gravik::liberty::read_flat [::gravik::liberty::lib_path $cn]]
-        set c [::gravik::liberty::corner $cn]
-        set L "/library(${cell}__$cn)"
-        set want [dict create \
-            $L/time_unit 1ns $L/voltage_unit 1V $L/capacitive_load_unit 1,pf $L/leakage_power_unit 1nW \
-            $L/nom_voltage [format %.2f [dict get $c vdd]] $L/nom_temperature [format %.1f [dict get $c temp]] \
-            "$L/operating_conditions($cn)/voltage" [format %.2f [dict get $c vdd]] \
-            "$L/operating_conditions($cn)/temperature" [format %.1f [dict get $c temp]] \
-            $L/slew_lower_threshold_pct_rise [format %.1f [::gravik::cfg liberty slew_lower_pct]] \
-            $L/slew_upper_threshold_pct_fall [format %.1f [::gravik::cfg liberty slew_upper_pct]] \
-            $L/input_threshold_pct_rise [format %.1f [::gravik::cfg liberty delay_pct]] \
-            $L/output_threshold_pct_fall [format %.1f [::gravik::cfg liberty delay_pct]] \
-            "$L/lu_table_template(delay_template_3x3)/index_1" [join [lmap x [::gravik::cfg liberty index_1_ns] {format %.4f $x}] {, }] \
-            "$L/lu_table_template(delay_template_3x3)/index_2" [join [lmap x [::gravik::cfg liberty index_2_pf] {format %.4f $x}] {, }]]
-        set out {}
-        dict for {k v} $want {
-            if {![dict exists $flat $k]} { lappend out "missing $k"; continue }
-            if {[dict get $flat $k] ne $v} { lappend out "$k = [dict get $flat $k], expected $v" }
-        }
-        set out
-    } -result {}
+foreach cell [cells] {
+    foreach cn [::gravik::cells::get $cell corners] {
+        test liberty-regen-$cell-$cn "$cell: committed $cn Liberty equals the regenerated one" -body {
+            set f [::gravik::liberty::check_regen [::gravik::liberty::lib_path $cn $cell] [dict get [regen $cell] fresh $cn]]
+            gate_record $cell "6 Liberty regeneration $cn" [expr {![llength $f]}] "[llength $f] figures past regen_rel_pct/regen_abs_ps [lindex $f 0]"
+            set f
+        } -result {}
+        test liberty-header-$cell-$cn "$cell: $cn Liberty header: units, thresholds, operating conditions from config" -body {
+            set flat [::gravik::liberty::read_flat [::gravik::liberty::lib_path $cn $cell]]
+            set c [::gravik::liberty::corner $cn]
+            set L "/library(${cell}__$cn)"
+            set want [dict create \
+                $L/time_unit 1ns $L/voltage_unit 1V $L/capacitive_load_unit 1,pf $L/leakage_power_unit 1nW \
+                $L/nom_voltage [format %.2f [dict get $c vdd]] $L/nom_temperature [format %.1f [dict get $c temp]] \
+                "$L/operating_conditions($cn)/voltage" [format %.2f [dict get $c vdd]] \
+                "$L/operating_conditions($cn)/temperature" [format %.1f [dict get $c temp]] \
+                $L/slew_lower_threshold_pct_rise [format %.1f [::gravik::cfg liberty slew_lower_pct]] \
+                $L/slew_upper_threshold_pct_fall [format %.1f [::gravik::cfg liberty slew_upper_pct]] \
+                $L/input_threshold_pct_rise [format %.1f [::gravik::cfg liberty delay_pct]] \
+                $L/output_threshold_pct_fall [format %.1f [::gravik::cfg liberty delay_pct]] \
+                "$L/lu_table_template(delay_template_3x3)/index_1" [join [lmap x [::gravik::cfg liberty index_1_ns] {format %.4f $x}] {, }] \
+                "$L/lu_table_template(delay_template_3x3)/index_2" [join [lmap x [::gravik::cfg liberty index_2_pf] {format %.4f $x}] {, }]]
+            set out {}
+            dict for {k v} $want {
+                if {![dict exists $flat $k]} { lappend out "missing $k"; continue }
+                if {[dict get $flat $k] ne $v} { lappend out "$k = [dict get $flat $k], expected $v" }
+            }
+            set out
+        } -result {}
+    }
 }
+
+if {![project_tests]} { gravik_test_done; cleanupTests; return }
+set cell gravik__and3or3_1
+proc need {} { regen $::cell }
+set regen_err [catch {regen $cell} regen_msg]
+if {!$regen_err} { set nets [dict get [regen $cell] nets]; set fresh [dict get [regen $cell] fresh] }
 
 # ------------------------------------------------------------ (e) halved delay
 test liberty-regen-halved "halve_delay.patch on a copy of the tt Liberty: the regeneration check catches it" -body {
     need
     set d [::gravik::build_dir liberty test_regen halve]
     set copy [file join $d copy.lib]
-    file copy -force [::gravik::liberty::lib_path tt_027C_1v80] $copy
+    file copy -force [::gravik::liberty::lib_path tt_027C_1v80 $::cell] $copy
     set first [lindex [split [::gravik::util::readfile [file join $cases halve_delay.patch]] \n] 0]
     if {![string match "deliberate test bug*" $first]} { error "patch does not start with 'deliberate test bug'" }
     exec patch -s -o [file join $d halved.lib] $copy [file join $cases halve_delay.patch]
@@ -77,7 +88,7 @@ test liberty-regen-halved "halve_delay.patch on a copy of the tt Liberty: the re
 # either side fails, just inside passes.
 proc moved {key factor {add 0.0}} {
     global cell
-    set flat [::gravik::liberty::read_flat [::gravik::liberty::lib_path tt_027C_1v80]]
+    set flat [::gravik::liberty::read_flat [::gravik::liberty::lib_path tt_027C_1v80 $::cell]]
     set hits [lsearch -all -inline -glob [dict keys $flat] $key]
     if {[llength $hits] != 1} { error "key $key: [llength $hits] matches" }
     set k [lindex $hits 0]
@@ -94,7 +105,7 @@ test liberty-limit-rel "a delay 1 % (regen_rel_pct) past the limit either way fa
          [moved $dkey [expr {1 + 0.98*$r}]] [moved $dkey [expr {1 - 0.98*$r}]]
 } -result {1 1 0 0}
 test liberty-limit-abs "a small transition 0.5 ps (regen_abs_ps) past the limit either way fails, inside passes" -body {
-    set flat [::gravik::liberty::read_flat [::gravik::liberty::lib_path tt_027C_1v80]]
+    set flat [::gravik::liberty::read_flat [::gravik::liberty::lib_path tt_027C_1v80 $::cell]]
     set v [dict get $flat [lsearch -inline -glob [dict keys $flat] $skey]]
     # the absolute limit must be the larger one for this figure
     if {$v * $rel / 100.0 >= $abs_ns} { error "figure $v ns is not small enough for the abs limit" }
@@ -110,7 +121,7 @@ test liberty-limit-cap "a capacitance 1 % past the limit either way fails (no ps
 test liberty-missing-table "a table removed from a copy fails the check (both directions)" -body {
     need
     set d [::gravik::build_dir liberty test_regen garbled]
-    set text [::gravik::util::readfile [::gravik::liberty::lib_path tt_027C_1v80]]
+    set text [::gravik::util::readfile [::gravik::liberty::lib_path tt_027C_1v80 $::cell]]
     # drop the Dis arc's fall_transition group
     set i [string first {fall_transition (} $text]
     set j [string first "\}" $text $i]
@@ -123,21 +134,21 @@ test liberty-missing-table "a table removed from a copy fails the check (both di
 } -result {1 1}
 test liberty-garbled-lib "a truncated Liberty file is an error, not a pass" -body {
     set d [::gravik::build_dir liberty test_regen garbled]
-    set text [::gravik::util::readfile [::gravik::liberty::lib_path tt_027C_1v80]]
+    set text [::gravik::util::readfile [::gravik::liberty::lib_path tt_027C_1v80 $::cell]]
     ::gravik::util::writefile [file join $d trunc.lib] [string range $text 0 [expr {[string length $text] / 2}]]
     ::gravik::liberty::read_flat [file join $d trunc.lib]
 } -returnCodes error -match glob -result {gravik: Liberty:*}
 test liberty-missing-lib "a missing Liberty file is an error" -body {
-    ::gravik::liberty::check_regen /nonexistent/x.lib [::gravik::liberty::lib_path tt_027C_1v80]
+    ::gravik::liberty::check_regen /nonexistent/x.lib [::gravik::liberty::lib_path tt_027C_1v80 $::cell]
 } -returnCodes error -match glob -result {gravik: no Liberty file*}
 test liberty-missing-netlist "characterization of a missing netlist is an error" -body {
-    ::gravik::liberty::deck tt_027C_1v80 /nonexistent/cell.spice
+    ::gravik::liberty::deck $cell tt_027C_1v80 /nonexistent/cell.spice
 } -returnCodes error -match glob -result {gravik: no netlist*}
 test liberty-garbled-netlist "a netlist without the cell's .subckt is an error" -body {
     set d [::gravik::build_dir liberty test_regen garbled]
     set f [file join $d nosub.spice]
     ::gravik::util::writefile $f "* nothing\n.end\n"
-    ::gravik::liberty::deck tt_027C_1v80 $f
+    ::gravik::liberty::deck $cell tt_027C_1v80 $f
 } -returnCodes error -match glob -result {gravik: netlist * has no .subckt gravik__and3or3_1}
 test liberty-dead-cell "a netlist whose F never rises (coupling removed) fails the characterization" -body {
     need
@@ -151,10 +162,10 @@ test liberty-dead-cell "a netlist whose F never rises (coupling removed) fails t
         lappend out $line
     }
     ::gravik::util::writefile [file join $d dead.spice] [join $out \n]
-    ::gravik::liberty::characterize tt_027C_1v80 [file join $d dead.spice] $d
-} -returnCodes error -match regexp -result {gravik: (arc .* F not low before / high after|ngspice reported errors|measures missing)}
+    ::gravik::liberty::characterize $cell tt_027C_1v80 [file join $d dead.spice] $d
+} -returnCodes error -match regexp -result {gravik: (arc .* F not 0 before / 1 after|ngspice reported errors|measures missing)}
 test liberty-area-no-lef "the cell area comes from the LEF only: no LEF is an error" -body {
-    ::gravik::liberty::lef_area /nonexistent/cell.lef
+    ::gravik::liberty::lef_area /nonexistent/cell.lef $cell
 } -returnCodes error -match glob -result {gravik: no LEF*}
 
 # ------------------------------------------------------------ the ngspice runner
@@ -183,6 +194,5 @@ test sim-no-ngspice "no ngspice on PATH is an error" -body {
     } finally { set ::env(PATH) $old; array unset ::auto_execs }
 } -returnCodes error -match glob -result {gravik: tool 'ngspice' is not on PATH}
 
-gate_record "6 Liberty regeneration" [expr {$::tcltest::numTests(Failed) == 0 && $::tcltest::numTests(Passed) > 0}] "[llength $corners] corners regenerated and compared within regen_rel_pct/regen_abs_ps; halve_delay.patch caught; limits and garbled inputs"
 gravik_test_done
 cleanupTests

@@ -1,8 +1,9 @@
-# Gate 6: the Verilog model labs/and3or3/gravik__and3or3_1.v. Its specify
-# delays are generated from the committed tt Liberty (cell_rise / cell_fall
+# Gate 6: each cell's Verilog model (the lab's .v). Its specify delays
+# are generated from the committed tt Liberty (cell_rise / cell_fall
 # at the table point ::gravik::liberty::verilog_point); the test reads them
-# back and compares them with the Liberty, compiles the model in iverilog
-# (-gspecify) and simulates the cell's protocol on all 16 input sets,
+# back and compares them with the Liberty; on gravik__and3or3_1 it also
+# compiles the model in iverilog (-gspecify) and simulates the cell's
+# protocol on all 16 input sets,
 # checking F and the A -> F and Dis -> F delays. A changed delay, a garbled
 # model and a missing model must fail.
 source [file join [file dirname [info script]] .. testutil.tcl]
@@ -12,28 +13,47 @@ set model [file join $::repo labs and3or3 $cell.v]
 set vdir [::gravik::build_dir liberty test_verilog]
 lassign $::gravik::liberty::verilog_point vs vl
 
-# compare the model's specify delays with the Liberty; returns failures
-proc check_delays {vfile libfile} {
-    global cell vs vl
+# compare a cell's model's specify delays with the Liberty; returns failures
+proc check_delays {vfile libfile {c gravik__and3or3_1}} {
+    global vs vl
     set flat [::gravik::liberty::read_flat $libfile]
     set got [::gravik::liberty::verilog_delays $vfile]
     set out {}
     set want [dict create]
-    foreach arc $::gravik::liberty::rise_arcs {
-        lassign $arc rel side when
-        dict set want [list $rel [join [split $when &] { && }]] \
-            [::gravik::liberty::lookup $flat $cell [::gravik::liberty::timing_group $rel $when] cell_rise $vs $vl]
+    foreach arc [::gravik::cells::get $c arcs] {
+        set rel [dict get $arc related]; set when [dict get $arc when]
+        set ds {}
+        foreach oe {rise fall} {
+            if {$oe ni [lmap e [dict get $arc edges] {::gravik::liberty::out_edge $arc $e}]} continue
+            lappend ds [::gravik::liberty::lookup $flat $c [::gravik::liberty::timing_group $c $rel $when] cell_$oe $vs $vl]
+        }
+        dict set want [list $rel [join [split $when &] { && }]] $ds
     }
-    dict set want [list Dis {}] [::gravik::liberty::lookup $flat $cell [::gravik::liberty::timing_group Dis] cell_fall $vs $vl]
     dict for {k v} $want {
         if {![dict exists $got $k]} { lappend out "model lacks path $k"; continue }
-        if {abs([dict get $got $k] - $v) > 1e-6} { lappend out "$k: model [dict get $got $k], Liberty $v" }
+        if {[llength [dict get $got $k]] != [llength $v]} { lappend out "$k: model [dict get $got $k], Liberty $v"; continue }
+        foreach g [dict get $got $k] w $v {
+            if {abs($g - $w) > 1e-6} { lappend out "$k: model [dict get $got $k], Liberty $v"; break }
+        }
     }
     dict for {k v} $got {
         if {![dict exists $want $k]} { lappend out "model has an extra path $k" }
     }
     return $out
 }
+
+foreach c [cells] {
+    set m [::gravik::cells::path $c verilog]
+    test verilog-delays-$c "$c: the model's specify delays equal the tt Liberty's" -body {
+        set f [check_delays $m [::gravik::liberty::lib_path tt_027C_1v80 $c] $c]
+        gate_record $c "6 Verilog model" [expr {![llength $f]}] "specify delays = tt Liberty at ($vs ns, $vl pF) [lindex $f 0]"
+        set f
+    } -result {}
+    test verilog-generated-$c "$c: the committed model is what verilog_model writes from the tt Liberty" -body {
+        expr {[::gravik::util::readfile $m] eq [::gravik::liberty::verilog_model $c [::gravik::liberty::lib_path tt_027C_1v80 $c] $vs $vl]}
+    } -result 1
+}
+if {![project_tests]} { gravik_test_done; cleanupTests; return }
 
 # iverilog testbench: the protocol on every input set; prints one line per
 # check, "BAD ..." on a failure.
@@ -86,12 +106,6 @@ proc run_iverilog {vfile dir} {
     return [list $ok $bad]
 }
 
-test verilog-delays "the model's specify delays equal the tt Liberty's" -body {
-    check_delays $model [::gravik::liberty::lib_path tt_027C_1v80]
-} -result {}
-test verilog-generated "the committed model is what verilog_model writes from the tt Liberty" -body {
-    expr {[::gravik::util::readfile $model] eq [::gravik::liberty::verilog_model [::gravik::liberty::lib_path tt_027C_1v80] $vs $vl]}
-} -result 1
 test verilog-module "module gravik__and3or3_1 (A,B,C,Ct,Dis,F)" -body {
     regexp {module gravik__and3or3_1 \(A, B, C, Ct, Dis, F\);} [::gravik::util::readfile $model]
 } -result 1
@@ -104,7 +118,7 @@ test verilog-changed-delay "a model with one delay changed fails the comparison"
     regexp {\(Dis => F\) = ([0-9.]+);} $text -> v
     set text [string map [list "(Dis => F) = $v;" "(Dis => F) = [format %.6f [expr {$v * 1.01}]];"] $text]
     ::gravik::util::writefile [file join $d m.v] $text
-    set f [check_delays [file join $d m.v] [::gravik::liberty::lib_path tt_027C_1v80]]
+    set f [check_delays [file join $d m.v] [::gravik::liberty::lib_path tt_027C_1v80 $cell]]
     list [llength $f] [string match {Dis {}: model *, Liberty *} [lindex $f 0]]
 } -result {1 1}
 test verilog-garbled "a garbled model does not compile: an error" -body {
@@ -114,9 +128,8 @@ test verilog-garbled "a garbled model does not compile: an error" -body {
     run_iverilog [file join $d m.v] $d
 } -returnCodes error -match glob -result {*error*}
 test verilog-missing "a missing model is an error" -body {
-    check_delays /nonexistent/m.v [::gravik::liberty::lib_path tt_027C_1v80]
+    check_delays /nonexistent/m.v [::gravik::liberty::lib_path tt_027C_1v80 $cell]
 } -returnCodes error -match glob -result {gravik: no Verilog model*}
 
-gate_record "6 Verilog model" [expr {$::tcltest::numTests(Failed) == 0 && $::tcltest::numTests(Passed) > 0}] "specify delays = tt Liberty; iverilog 16 input sets"
 gravik_test_done
 cleanupTests

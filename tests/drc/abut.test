@@ -40,6 +40,18 @@ test abut-array "array: two rows, row 2 mirrored about x at twice the row height
     [expect_row [list $tap sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__fill_1 $tap] {1 3 3 3 5 1 1} 0.0 0] \
     [expect_row [list $tap sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__fill_1 $tap] {1 3 3 3 5 1 1} [format %.3f [expr {2 * $row}]] 1]] \n]
 
+test abut-also "array with the library's other cells (row 'also'): tap, cell, cell, beside, tap, the other cells, cell, beside rotated by one, cell, tap" -body {
+    set rw [dict merge [::gravik::drc::hs_row] [dict create also [list [list $hs sky130_fd_sc_hs__buf_2]]]]
+    set r2 [::gravik::drc::arrays $hs sky130_fd_sc_hs__inv_1 [drct::rundir abut_also] $rw]
+    placements $r2 array
+} -result [join [concat \
+    [expect_row [list $tap sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__fill_1 $tap sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__fill_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 $tap] {1 3 3 3 5 1 1 5 3 5 1 3 3 1} 0.0 0] \
+    [expect_row [list $tap sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__fill_1 $tap sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__fill_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__inv_1 $tap] {1 3 3 3 5 1 1 5 3 5 1 3 3 1} [format %.3f [expr {2 * $row}]] 1]] \n]
+test abut-err-also "an 'also' cell missing from its GDS is an error" -body {
+    set rw [dict merge [::gravik::drc::hs_row] [dict create also [list [list $hs nokit_cell]]]]
+    ::gravik::drc::arrays $hs sky130_fd_sc_hs__inv_1 [drct::rundir abut_also_err] $rw
+} -returnCodes error -match glob -result {*no cell nokit_cell*}
+
 set ed [drct::rundir abut_errors]
 test abut-err-offgrid "a cell whose width is not a whole number of sites is refused" -body {
     # 0.5 + 0.13 + 0.5 um wide, no boundary layer: its bounding box is used

@@ -1,4 +1,5 @@
 # Reported figures against separately written simulations: the trip point
+# of the AND3-OR3's threshold inverter and of the threshold-inverter cell
 # (a slow transient ramp instead of the DC sweep) and each pin's coupling
 # (the charge an aggressor step pushes into Vi held at 0 V, instead of the
 # extracted capacitors). Tight enough to catch a factor of 2, a swapped
@@ -37,7 +38,7 @@ foreach {rc process temp} {nom tt 27 hrhc ss 125 nom tt -40} {
 foreach rc {nom hrhc lrlc} {
     test indep-2.$rc "each pin's coupling: aggressor step charge into Vi equals the extracted Cc within 5 % ($rc)" -body {
         set vdd [::gravik::cfg margin vdd]
-        set cc [::gravik::margin::couplings [dict get [ref_build] netlists $rc] {A B C Ct}]
+        set cc [::gravik::margin::couplings [dict get [ref_build] netlists $rc] {A B C Ct} Vi]
         set out {}
         foreach p {A B C Ct} {
             set body ""
@@ -56,6 +57,25 @@ foreach rc {nom hrhc lrlc} {
         }
         set out
     } -result {A 1 B 1 C 1 Ct 1}
+}
+
+# the threshold inverter's trip (its margin's only figure of its own): a
+# slow ramp on A in a bench written here, against the DC sweep of
+# ::gravik::margin::trip
+foreach {rc process temp} {nom tt 27 hrhc ss 125 lrlc tt -40} {
+    test indep-3.$rc.$process.$temp "gravik__thinv_1: trip by a slow ramp equals the DC trip within 5 mV ($rc $process $temp C)" -body {
+        set vdd [::gravik::cfg margin vdd]
+        set nl [dict get [ref_build gravik__thinv_1] netlists $rc]
+        set vt [::gravik::margin::trip $nl gravik__thinv_1 A Y $process $temp $vdd [rundir thinv_trip_$rc$process$temp]]
+        set d "* independent bench\n.lib [::gravik::sim::model_lib] $process\n.temp $temp\n.include $nl\n"
+        append d "Vp vpwr 0 $vdd\nXdut a 0 0 vpwr vpwr y gravik__thinv_1\nVa a 0 pwl(0 0 2000n $vdd)\n.tran 1n 2000n\n"
+        append d ".meas tran t_half when v(y)=[expr {$vdd/2}] fall=1\n.end\n"
+        set r [::gravik::sim::run [rundir thinv_ramp_$rc$process$temp] ramp $d]
+        set vramp [expr {[dict get $r t_half] / 2000e-9 * $vdd}]
+        set dmv [expr {abs($vramp - $vt) * 1000}]
+        puts [format "thinv trip DC %.4f V, ramp %.4f V, diff %.2f mV" $vt $vramp $dmv]
+        expr {$dmv <= 5.0}
+    } -result 1
 }
 
 gravik_test_done

@@ -1,23 +1,63 @@
-# Coupling and margin gates: weights per pin, the margin table over
-# processes x temperatures x RC styles, the transient check, and the
-# verdict's edge cases on planted tables.
+# Coupling and margin gates: for each crosstalk cell its weights per pin,
+# the margin table over processes x temperatures x RC styles and the
+# transient check; for a threshold cell its trip against the crosstalk
+# reference's victim levels; and the verdicts' edge cases on planted tables.
 source [file join [file dirname [info script]] .. testutil.tcl]
-set cell gravik__and3or3_1
 proc rundir {n} { file join $::repo build tests margin $n }
 set W {A 1 B 1 C 1 Ct 2}
 
-test extract-1.1 {the reference's extraction: the LVS netlist and one per RC style, ports in the specification's order} -body {
-    set r [::gravik::signoff::extraction [ref_build] $cell [::gravik::cfg ports $cell]]
-    gate_record "3 extraction (Magic)" [dict get $r pass] [dict get $r detail]
-    list [dict get $r pass] [dict get $r detail]
-} -match glob -result {1 {LVS netlist * devices, nom * capacitors, hrhc * capacitors, lrlc * capacitors}}
+foreach cell [cells] {
+    test extract-1.1-$cell "$cell: the reference's extraction: the LVS netlist and one per RC style, ports in the description's order" -body {
+        set r [::gravik::signoff::extraction [ref_build $cell] $cell [::gravik::cells::ports $cell]]
+        gate_record $cell "3 extraction (Magic)" [dict get $r pass] [dict get $r detail]
+        list [dict get $r pass] [dict get $r detail]
+    } -match glob -result {1 {LVS netlist * devices, nom * capacitors, hrhc * capacitors, lrlc * capacitors}}
 
-test weights-1.1 {the reference's weights are 1:1:1:2 within the tolerance at every RC style} -body {
-    set r [::gravik::signoff::weights $cell [dict get [ref_build] netlists]]
-    puts [dict get $r detail]
-    gate_record "4 coupling weights" [dict get $r pass] [string map {"\n" " | "} [string trim [dict get $r detail]]]
-    dict get $r pass
-} -result 1
+    if {[::gravik::cells::get $cell kind] eq "crosstalk"} {
+        test weights-1.1-$cell "$cell: the reference's weights are its description's within the tolerance at every RC style" -body {
+            set r [::gravik::signoff::weights $cell [dict get [ref_build $cell] netlists]]
+            puts [dict get $r detail]
+            gate_record $cell "4 coupling weights" [dict get $r pass] [string map {"\n" " | "} [string trim [dict get $r detail]]]
+            dict get $r pass
+        } -result 1
+    }
+
+    switch -- [::gravik::cells::get $cell margin kind] {
+        victim {
+            test margin-1.1-$cell "$cell: the reference's least margin at fanout 1 meets the limit at every corner and RC style" -body {
+                set m [::gravik::signoff::margin [ref_build $cell] $cell [rundir ref_$cell]]
+                puts [::gravik::margin::format_table [dict get $m rows]]
+                puts [dict get $m detail]
+                ::gravik::signoff::record margin "$cell: victim margin\n[::gravik::margin::format_table [dict get $m rows]]"
+                gate_record $cell "4 margin (formula)" [dict get $m pass] [dict get $m detail]
+                list [dict get $m pass] [llength [dict get $m rows]]
+            } -result {1 36}
+
+            test margin-1.2-$cell "$cell: the transient check: formula vs peak victim levels, settled levels vs trip" -body {
+                set fr [::gravik::signoff::function [ref_build $cell] $cell [rundir ref_$cell]]
+                set t [::gravik::signoff::transient [ref_build $cell] $cell $fr [rundir ref_$cell]]
+                puts [dict get $fr victims]
+                puts [dict get $t detail]
+                ::gravik::signoff::record margin "$cell: transient check:\n[dict get $fr victims]\n[dict get $t detail]"
+                gate_record $cell "4 margin (transient)" [dict get $t pass] "formula vs peak and settled levels at both Liberty corners"
+                dict get $t pass
+            } -result 1
+        }
+        trip {
+            test margin-trip-1.1-$cell "$cell: its trip against the victim levels of [::gravik::cells::get $cell margin against] meets the limit at fanout 1, every corner and RC style" -body {
+                set m [::gravik::signoff::margin [ref_build $cell] $cell [rundir ref_$cell]]
+                puts [::gravik::margin::format_trip_table [dict get $m rows]]
+                puts [dict get $m detail]
+                ::gravik::signoff::record margin "$cell: trip margin\n[::gravik::margin::format_trip_table [dict get $m rows]]"
+                gate_record $cell "4 margin (trip)" [dict get $m pass] [dict get $m detail]
+                list [dict get $m pass] [llength [dict get $m rows]]
+            } -result {1 36}
+        }
+    }
+}
+
+if {![project_tests]} { gravik_test_done; cleanupTests; return }
+set cell gravik__and3or3_1
 
 # just past the tolerance on each side, one pin at a time
 set tol [::gravik::cfg weights tolerance_pct]
@@ -43,35 +83,15 @@ test weights-3.1 {a missing pin coupling is an error} -body {
 
 test weights-3.2 {a netlist without coupling to Vi is an error} -body {
     set f [::gravik::util::writefile [file join [rundir nocc] x.spice] ".subckt x A Vi\nC1 A VGND 1f\n.ends\n"]
-    ::gravik::margin::couplings $f {A}
+    ::gravik::margin::couplings $f {A} Vi
 } -returnCodes error -match glob -result {*no coupling from A*}
 
 test weights-3.3 {an unreadable capacitor line is an error} -body {
     set f [::gravik::util::writefile [file join [rundir badc] x.spice] ".subckt x A Vi\nC1 A Vi 1.2zz\n.ends\n"]
-    ::gravik::margin::couplings $f {A}
+    ::gravik::margin::couplings $f {A} Vi
 } -returnCodes error -match glob -result {*cannot read number*}
 
 # ------------------------------------------------------------ margin
-test margin-1.1 {the reference's least margin at fanout 1 meets the limit at every corner and RC style} -body {
-    set m [::gravik::signoff::margin [ref_build] $cell [rundir ref]]
-    set ::REF_MARGIN $m
-    puts [::gravik::margin::format_table [dict get $m rows]]
-    puts [dict get $m detail]
-    ::gravik::signoff::record margin [::gravik::margin::format_table [dict get $m rows]]
-    gate_record "4 margin (formula)" [dict get $m pass] [dict get $m detail]
-    list [dict get $m pass] [llength [dict get $m rows]]
-} -result {1 36}
-
-test margin-1.2 {the transient check: formula vs peak victim levels, settled levels vs trip} -body {
-    set fr [::gravik::signoff::function [ref_build] [rundir ref]]
-    set t [::gravik::signoff::transient [ref_build] $cell $fr [rundir ref]]
-    puts [dict get $fr victims]
-    puts [dict get $t detail]
-    ::gravik::signoff::record margin "transient check:\n[dict get $fr victims]\n[dict get $t detail]"
-    gate_record "4 margin (transient)" [dict get $t pass] "formula vs peak and settled levels at both Liberty corners"
-    dict get $t pass
-} -result 1
-
 test margin-1.3 {a table without the netlist of one RC style is an error} -body {
     ::gravik::margin::table $cell [dict remove [dict get [ref_build] netlists] lrlc] [rundir nolrlc]
 } -returnCodes error -match glob -result {*no netlist for RC style lrlc*}
@@ -146,6 +166,58 @@ test margin-3.2 {the worst row is the least margin whichever order the rows come
     }
     set out
 } -result {hrhc hrhc}
+
+# the trip margin: a threshold cell's trip against the victim levels.
+# Planted rows: one corner just past the limit while the rest pass, once
+# on each term; and just inside.
+proc trip_rows {bad} {
+    set rows {}
+    foreach rc {nom hrhc lrlc} {
+        foreach p {tt ss} {
+            foreach t {-40 27 125} {
+                set vt 0.68
+                if {"$rc $p $t" eq [lindex $bad 0]} { set vt [lindex $bad 1] }
+                set vk 0.90; set vk1 0.50
+                if {"$rc $p $t" eq [lindex $bad 0] && [llength $bad] > 2} { lassign [lrange $bad 2 3] vk vk1 }
+                foreach fo {1 4} {
+                    lappend rows [dict merge [::gravik::margin::trip_row $vt $vk $vk1] \
+                        [dict create rc $rc process $p temp $t fanout $fo]]
+                }
+            }
+        }
+    }
+    return $rows
+}
+foreach {tag bad expect term} [list \
+    vk_past   [list "nom ss 125" [expr {0.90 - $lim + 0.0001}]] 0 "V(k) low" \
+    vk_in     [list "nom ss 125" [expr {0.90 - $lim - 0.0001}]] 1 "" \
+    vk1_past  [list "lrlc tt -40" [expr {0.50 + $lim - 0.0001}]] 0 "V(k-1) high" \
+    vk1_in    [list "lrlc tt -40" [expr {0.50 + $lim + 0.0001}]] 1 "" \
+] {
+    test margin-trip-2.$tag "trip rows, one corner [lindex $bad 0] at trip [format %.4f [lindex $bad 1]]: pass $expect" -body {
+        lassign [::gravik::margin::verdict [trip_rows $bad]] ok worst fails
+        list $ok [expr {$expect ? [llength $fails] : "[dict get $worst rc] [dict get $worst process] [dict get $worst temp] [dict get $worst term]"}]
+    } -result [list $expect [expr {$expect ? 0 : "[lindex $bad 0] $term"}]]
+}
+test margin-trip-3.1 {the trip margin takes the lesser term whichever is smaller} -body {
+    list [format %.3f [dict get [::gravik::margin::trip_row 0.60 0.90 0.45] margin]] [format %.3f [dict get [::gravik::margin::trip_row 0.60 0.70 0.20] margin]] \
+         [dict get [::gravik::margin::trip_row 0.60 0.90 0.45] term] [dict get [::gravik::margin::trip_row 0.60 0.70 0.20] term]
+} -result {0.150 0.100 {V(k-1) high} {V(k) low}}
+test margin-trip-3.2 {trip_table pairs each corner with the victim levels of the same corner, RC style and fanout} -body {
+    # the crosstalk rows in reverse order: a pairing by position would fail
+    set against {}
+    foreach rc {lrlc hrhc nom} { foreach p {ss tt} { foreach t {125 27 -40} { foreach fo {4 1} {
+        lappend against [dict create cell x rc $rc process $p temp $t fanout $fo vk [expr {$fo == 1 ? 0.9 : 0.7}] \
+            vk1 [expr {$fo == 1 ? 0.5 : 0.3}] cl 0 cc {A 1} cint 1]
+    } } } }
+    set out {}
+    foreach r [::gravik::margin::pair_rows $against nom tt 27 1] { lappend out [dict get $r vk] }
+    foreach r [::gravik::margin::pair_rows $against nom tt 27 4] { lappend out [dict get $r vk] }
+    set out
+} -result {0.9 0.7}
+test margin-trip-3.3 {no victim levels for a corner is an error, not a margin} -body {
+    ::gravik::margin::pair_rows {} nom tt 27 1
+} -returnCodes error -match glob -result {*no victim levels*}
 
 gravik_test_done
 cleanupTests

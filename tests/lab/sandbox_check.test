@@ -1,4 +1,4 @@
-# The lab checker's frame (labs/and3or3/check.tcl): the criteria table, a
+# The lab checker's frame (gravik/checker.tcl, through labs/and3or3/check.tcl): the criteria table, a
 # criterion that cannot run, the sandbox and rebuild criteria, and whole
 # runs on the stub and on refused or broken submissions.
 source [file join [file dirname [info script]] .. testutil.tcl]
@@ -92,7 +92,7 @@ test check-1.gatemissing {a sign-off gate that is not defined: could not run, 0}
     }]
     interp delete $c
     set r
-} -result {0 10 {{could not run: no command ::gravik::signoff::nosuch}}}
+} -result {0 10 {{could not run: no gate nosuch}}}
 
 test check-1.notbuilt {the gates on a cell that was not built: could not run} -body {
     set c [frame]

@@ -63,69 +63,69 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
         }
         leakage_power () {
             when : "!Dis&!A&!B&!C&!Ct";
-            value : 8.66109;
+            value : 8.66106;
         }
         leakage_power () {
             when : "!Dis&A&!B&!C&!Ct";
-            value : 14.585;
+            value : 14.5743;
         }
         leakage_power () {
             when : "!Dis&!A&B&!C&!Ct";
-            value : 14.8635;
+            value : 14.8638;
         }
         leakage_power () {
             when : "!Dis&A&B&!C&!Ct";
-            value : 536.742;
+            value : 536.168;
         }
         leakage_power () {
             when : "!Dis&!A&!B&C&!Ct";
-            value : 14.5879;
+            value : 14.5773;
         }
         leakage_power () {
             when : "!Dis&A&!B&C&!Ct";
-            value : 516.187;
+            value : 514.827;
         }
         leakage_power () {
             when : "!Dis&!A&B&C&!Ct";
-            value : 536.965;
+            value : 536.4;
         }
         leakage_power () {
             when : "!Dis&A&B&C&!Ct";
-            value : 3044.72;
+            value : 3049.4;
         }
         leakage_power () {
             when : "!Dis&!A&!B&!C&Ct";
-            value : 559.486;
+            value : 560.196;
         }
         leakage_power () {
             when : "!Dis&A&!B&!C&Ct";
-            value : 2985.54;
+            value : 2986.87;
         }
         leakage_power () {
             when : "!Dis&!A&B&!C&Ct";
-            value : 2929.14;
+            value : 2928.21;
         }
         leakage_power () {
             when : "!Dis&A&B&!C&Ct";
-            value : 186.884;
+            value : 186.965;
         }
         leakage_power () {
             when : "!Dis&!A&!B&C&Ct";
-            value : 2984.94;
+            value : 2986.25;
         }
         leakage_power () {
             when : "!Dis&A&!B&C&Ct";
-            value : 192.943;
+            value : 193.273;
         }
         leakage_power () {
             when : "!Dis&!A&B&C&Ct";
-            value : 186.82;
+            value : 186.899;
         }
         leakage_power () {
             when : "!Dis&A&B&C&Ct";
-            value : 4.16069;
+            value : 4.16826;
         }
-        cell_leakage_power : 866.23;
+        cell_leakage_power : 866.53;
         pg_pin ("VGND") {
             pg_type : primary_ground;
             voltage_name : "VGND";
@@ -146,36 +146,36 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003297;
-            rise_capacitance : 0.002981;
-            fall_capacitance : 0.003297;
+            capacitance : 0.003295;
+            rise_capacitance : 0.002979;
+            fall_capacitance : 0.003295;
             max_transition : 0.4000;
         }
         pin ("B") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003357;
-            rise_capacitance : 0.002988;
-            fall_capacitance : 0.003357;
+            capacitance : 0.003354;
+            rise_capacitance : 0.002986;
+            fall_capacitance : 0.003354;
             max_transition : 0.4000;
         }
         pin ("C") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003325;
-            rise_capacitance : 0.002963;
-            fall_capacitance : 0.003325;
+            capacitance : 0.003322;
+            rise_capacitance : 0.002961;
+            fall_capacitance : 0.003322;
             max_transition : 0.4000;
         }
         pin ("Ct") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.008131;
-            rise_capacitance : 0.006563;
-            fall_capacitance : 0.008131;
+            capacitance : 0.008125;
+            rise_capacitance : 0.006560;
+            fall_capacitance : 0.008125;
             max_transition : 0.4000;
         }
         pin ("Dis") {
@@ -202,16 +202,16 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.494253, 0.582359, 0.791685", \
-                           "0.524631, 0.612738, 0.822061", \
-                           "0.660843, 0.748950, 0.958226");
+                    values("0.494587, 0.582675, 0.792053", \
+                           "0.524958, 0.613046, 0.822422", \
+                           "0.661145, 0.749234, 0.958562");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.146710, 0.218182, 0.388337", \
-                           "0.146711, 0.218184, 0.388338", \
-                           "0.146714, 0.218185, 0.388384");
+                    values("0.146963, 0.218422, 0.388648", \
+                           "0.146961, 0.218427, 0.388649", \
+                           "0.146965, 0.218427, 0.388696");
                 }
             }
             timing () {
@@ -223,16 +223,16 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.511117, 0.600905, 0.815381", \
-                           "0.541636, 0.631425, 0.845899", \
-                           "0.678777, 0.768568, 0.983004");
+                    values("0.512446, 0.602313, 0.817143", \
+                           "0.542967, 0.632834, 0.847661", \
+                           "0.680136, 0.770005, 0.984794");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.151268, 0.224320, 0.399183", \
-                           "0.151270, 0.224316, 0.399184", \
-                           "0.151270, 0.224320, 0.399221");
+                    values("0.151801, 0.224928, 0.400141", \
+                           "0.151799, 0.224927, 0.400144", \
+                           "0.151800, 0.224929, 0.400180");
                 }
             }
             timing () {
@@ -244,16 +244,16 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.479290, 0.565835, 0.770433", \
-                           "0.509752, 0.596298, 0.800893", \
-                           "0.645881, 0.732427, 0.936967");
+                    values("0.479029, 0.565494, 0.769957", \
+                           "0.509487, 0.595954, 0.800414", \
+                           "0.645588, 0.732055, 0.936460");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.142608, 0.212607, 0.378513", \
-                           "0.142606, 0.212609, 0.378514", \
-                           "0.142602, 0.212611, 0.378568");
+                    values("0.142692, 0.212621, 0.378429", \
+                           "0.142690, 0.212625, 0.378432", \
+                           "0.142685, 0.212626, 0.378483");
                 }
             }
             timing () {
@@ -265,16 +265,16 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.511445, 0.601233, 0.815709", \
-                           "0.542186, 0.631975, 0.846449", \
-                           "0.680127, 0.769918, 0.984355");
+                    values("0.512788, 0.602655, 0.817484", \
+                           "0.543538, 0.633406, 0.848233", \
+                           "0.681540, 0.771409, 0.986199");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.151267, 0.224319, 0.399183", \
-                           "0.151267, 0.224320, 0.399185", \
-                           "0.151267, 0.224320, 0.399221");
+                    values("0.151799, 0.224928, 0.400141", \
+                           "0.151802, 0.224929, 0.400144", \
+                           "0.151799, 0.224929, 0.400179");
                 }
             }
             timing () {
@@ -286,16 +286,16 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.494091, 0.582180, 0.791455", \
-                           "0.524470, 0.612560, 0.821832", \
-                           "0.660681, 0.748771, 0.957996");
+                    values("0.494419, 0.582489, 0.791814", \
+                           "0.524791, 0.612861, 0.822184", \
+                           "0.660976, 0.749048, 0.958324");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.146665, 0.218123, 0.388231", \
-                           "0.146667, 0.218123, 0.388233", \
-                           "0.146669, 0.218124, 0.388277");
+                    values("0.146917, 0.218360, 0.388538", \
+                           "0.146916, 0.218364, 0.388539", \
+                           "0.146920, 0.218364, 0.388585");
                 }
             }
             timing () {
@@ -307,16 +307,16 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.511120, 0.600909, 0.815385", \
-                           "0.541641, 0.631431, 0.845905", \
-                           "0.678792, 0.768583, 0.983018");
+                    values("0.512450, 0.602317, 0.817146", \
+                           "0.542973, 0.632840, 0.847668", \
+                           "0.680151, 0.770020, 0.984809");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.151268, 0.224320, 0.399183", \
-                           "0.151270, 0.224316, 0.399184", \
-                           "0.151270, 0.224320, 0.399221");
+                    values("0.151801, 0.224928, 0.400141", \
+                           "0.151799, 0.224927, 0.400144", \
+                           "0.151800, 0.224929, 0.400180");
                 }
             }
             timing () {
@@ -328,16 +328,16 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.511558, 0.599664, 0.808995", \
-                           "0.554317, 0.642421, 0.851746", \
-                           "0.736121, 0.824229, 1.033546");
+                    values("0.511909, 0.599998, 0.809380", \
+                           "0.554669, 0.642755, 0.852133", \
+                           "0.736480, 0.824570, 1.033939");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.146710, 0.218183, 0.388332", \
-                           "0.146712, 0.218182, 0.388335", \
-                           "0.146710, 0.218183, 0.388346");
+                    values("0.146963, 0.218425, 0.388643", \
+                           "0.146964, 0.218426, 0.388645", \
+                           "0.146966, 0.218427, 0.388659");
                 }
             }
             timing () {
@@ -347,16 +347,16 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 cell_fall ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.401869, 0.436325, 0.520705", \
-                           "0.437272, 0.471729, 0.556109", \
-                           "0.568643, 0.603109, 0.687496");
+                    values("0.401697, 0.436135, 0.520507", \
+                           "0.437100, 0.471539, 0.555911", \
+                           "0.568462, 0.602910, 0.687288");
                 }
                 fall_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.044463, 0.069567, 0.148992", \
-                           "0.044463, 0.069567, 0.148992", \
-                           "0.044503, 0.069624, 0.149023");
+                    values("0.044511, 0.069610, 0.149035", \
+                           "0.044512, 0.069610, 0.149036", \
+                           "0.044554, 0.069670, 0.149068");
                 }
             }
             internal_power () {
@@ -365,9 +365,9 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006894, 0.006153, 0.005515", \
-                           "0.006824, 0.006083, 0.005444", \
-                           "0.006910, 0.006168, 0.005513");
+                    values("0.006903, 0.006161, 0.005522", \
+                           "0.006833, 0.006091, 0.005451", \
+                           "0.006918, 0.006176, 0.005520");
                 }
             }
             internal_power () {
@@ -376,9 +376,9 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.007003, 0.006213, 0.005519", \
-                           "0.006929, 0.006139, 0.005444", \
-                           "0.006992, 0.006200, 0.005484");
+                    values("0.007018, 0.006224, 0.005527", \
+                           "0.006944, 0.006150, 0.005451", \
+                           "0.007006, 0.006210, 0.005489");
                 }
             }
             internal_power () {
@@ -387,9 +387,9 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006817, 0.006120, 0.005531", \
-                           "0.006749, 0.006052, 0.005462", \
-                           "0.006848, 0.006150, 0.005547");
+                    values("0.006823, 0.006127, 0.005539", \
+                           "0.006755, 0.006059, 0.005470", \
+                           "0.006854, 0.006158, 0.005555");
                 }
             }
             internal_power () {
@@ -398,9 +398,9 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.007021, 0.006231, 0.005537", \
-                           "0.006945, 0.006155, 0.005460", \
-                           "0.007003, 0.006211, 0.005494");
+                    values("0.007037, 0.006243, 0.005546", \
+                           "0.006961, 0.006167, 0.005468", \
+                           "0.007017, 0.006221, 0.005499");
                 }
             }
             internal_power () {
@@ -409,9 +409,9 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006839, 0.006099, 0.005461", \
-                           "0.006769, 0.006029, 0.005390", \
-                           "0.006855, 0.006113, 0.005459");
+                    values("0.006848, 0.006107, 0.005468", \
+                           "0.006778, 0.006037, 0.005397", \
+                           "0.006863, 0.006121, 0.005466");
                 }
             }
             internal_power () {
@@ -420,9 +420,9 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006949, 0.006159, 0.005465", \
-                           "0.006875, 0.006085, 0.005390", \
-                           "0.006938, 0.006146, 0.005430");
+                    values("0.006964, 0.006171, 0.005473", \
+                           "0.006890, 0.006096, 0.005397", \
+                           "0.006952, 0.006156, 0.005435");
                 }
             }
             internal_power () {
@@ -431,9 +431,9 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.005905, 0.005164, 0.004526", \
-                           "0.005680, 0.004939, 0.004300", \
-                           "0.005249, 0.004507, 0.003853");
+                    values("0.005915, 0.005174, 0.004535", \
+                           "0.005690, 0.004948, 0.004309", \
+                           "0.005259, 0.004516, 0.003861");
                 }
             }
             internal_power () {
@@ -441,9 +441,9 @@ library ("gravik__and3or3_1__ss_125C_1v60") {
                 fall_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.010817, 0.010911, 0.011222", \
-                           "0.010817, 0.010911, 0.011222", \
-                           "0.010803, 0.010895, 0.011202");
+                    values("0.010818, 0.010913, 0.011225", \
+                           "0.010818, 0.010913, 0.011224", \
+                           "0.010804, 0.010897, 0.011204");
                 }
             }
         }

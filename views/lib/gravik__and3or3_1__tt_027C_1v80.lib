@@ -63,69 +63,69 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
         }
         leakage_power () {
             when : "!Dis&!A&!B&!C&!Ct";
-            value : 0.603867;
+            value : 0.603866;
         }
         leakage_power () {
             when : "!Dis&A&!B&!C&!Ct";
-            value : 3.1233;
+            value : 3.11478;
         }
         leakage_power () {
             when : "!Dis&!A&B&!C&!Ct";
-            value : 3.11416;
+            value : 3.11786;
         }
         leakage_power () {
             when : "!Dis&A&B&!C&!Ct";
-            value : 1570.53;
+            value : 1568.7;
         }
         leakage_power () {
             when : "!Dis&!A&!B&C&!Ct";
-            value : 3.12622;
+            value : 3.11778;
         }
         leakage_power () {
             when : "!Dis&A&!B&C&!Ct";
-            value : 1576.59;
+            value : 1568.66;
         }
         leakage_power () {
             when : "!Dis&!A&B&C&!Ct";
-            value : 1571.99;
+            value : 1570.21;
         }
         leakage_power () {
             when : "!Dis&A&B&C&!Ct";
-            value : 8861.58;
+            value : 8877.63;
         }
         leakage_power () {
             when : "!Dis&!A&!B&!C&Ct";
-            value : 1572.93;
+            value : 1575.09;
         }
         leakage_power () {
             when : "!Dis&A&!B&!C&Ct";
-            value : 8859.86;
+            value : 8868.64;
         }
         leakage_power () {
             when : "!Dis&!A&B&!C&Ct";
-            value : 8868.31;
+            value : 8865.8;
         }
         leakage_power () {
             when : "!Dis&A&B&!C&Ct";
-            value : 428.311;
+            value : 428.825;
         }
         leakage_power () {
             when : "!Dis&!A&!B&C&Ct";
-            value : 8857.17;
+            value : 8865.87;
         }
         leakage_power () {
             when : "!Dis&A&!B&C&Ct";
-            value : 427.066;
+            value : 428.833;
         }
         leakage_power () {
             when : "!Dis&!A&B&C&Ct";
-            value : 428.01;
+            value : 428.515;
         }
         leakage_power () {
             when : "!Dis&A&B&C&Ct";
-            value : 4.25442;
+            value : 4.27129;
         }
-        cell_leakage_power : 2531.6;
+        cell_leakage_power : 2533.04;
         pg_pin ("VGND") {
             pg_type : primary_ground;
             voltage_name : "VGND";
@@ -146,36 +146,36 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002606;
-            rise_capacitance : 0.002369;
-            fall_capacitance : 0.002606;
+            capacitance : 0.002604;
+            rise_capacitance : 0.002368;
+            fall_capacitance : 0.002604;
             max_transition : 0.4000;
         }
         pin ("B") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002641;
-            rise_capacitance : 0.002361;
-            fall_capacitance : 0.002641;
+            capacitance : 0.002640;
+            rise_capacitance : 0.002360;
+            fall_capacitance : 0.002640;
             max_transition : 0.4000;
         }
         pin ("C") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002632;
-            rise_capacitance : 0.002352;
-            fall_capacitance : 0.002632;
+            capacitance : 0.002630;
+            rise_capacitance : 0.002350;
+            fall_capacitance : 0.002630;
             max_transition : 0.4000;
         }
         pin ("Ct") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.006482;
-            rise_capacitance : 0.005266;
-            fall_capacitance : 0.006482;
+            capacitance : 0.006479;
+            rise_capacitance : 0.005264;
+            fall_capacitance : 0.006479;
             max_transition : 0.4000;
         }
         pin ("Dis") {
@@ -202,16 +202,16 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.175585, 0.219222, 0.321208", \
-                           "0.205013, 0.248647, 0.350569", \
-                           "0.340451, 0.384692, 0.486818");
+                    values("0.175819, 0.219479, 0.321556", \
+                           "0.205243, 0.248899, 0.350912", \
+                           "0.340709, 0.384960, 0.487170");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.059124, 0.094678, 0.192545", \
-                           "0.059118, 0.094678, 0.192583", \
-                           "0.064544, 0.098745, 0.194820");
+                    values("0.059247, 0.094829, 0.192747", \
+                           "0.059240, 0.094831, 0.192785", \
+                           "0.064643, 0.098874, 0.195016");
                 }
             }
             timing () {
@@ -223,16 +223,16 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.175628, 0.219274, 0.321280", \
-                           "0.205061, 0.248703, 0.350645", \
-                           "0.340522, 0.384768, 0.486911");
+                    values("0.176049, 0.219752, 0.321934", \
+                           "0.205491, 0.249191, 0.351309", \
+                           "0.341082, 0.385358, 0.487662");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.059137, 0.094699, 0.192576", \
-                           "0.059130, 0.094698, 0.192614", \
-                           "0.064544, 0.098758, 0.194848");
+                    values("0.059313, 0.094943, 0.192910", \
+                           "0.059309, 0.094945, 0.192947", \
+                           "0.064657, 0.098934, 0.195162");
                 }
             }
             timing () {
@@ -244,16 +244,16 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.175790, 0.219469, 0.321553", \
-                           "0.205222, 0.248897, 0.350918", \
-                           "0.340719, 0.384988, 0.487204");
+                    values("0.175750, 0.219396, 0.321440", \
+                           "0.205173, 0.248815, 0.350795", \
+                           "0.340618, 0.384861, 0.487040");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.059189, 0.094783, 0.192699", \
-                           "0.059182, 0.094785, 0.192736", \
-                           "0.064569, 0.098817, 0.194962");
+                    values("0.059225, 0.094792, 0.192696", \
+                           "0.059217, 0.094794, 0.192733", \
+                           "0.064632, 0.098850, 0.194968");
                 }
             }
             timing () {
@@ -265,16 +265,16 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.175618, 0.219264, 0.321270", \
-                           "0.205036, 0.248679, 0.350621", \
-                           "0.340440, 0.384691, 0.486836");
+                    values("0.176053, 0.219755, 0.321938", \
+                           "0.205500, 0.249199, 0.351317", \
+                           "0.341109, 0.385384, 0.487687");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.059137, 0.094699, 0.192576", \
-                           "0.059131, 0.094698, 0.192614", \
-                           "0.064560, 0.098769, 0.194853");
+                    values("0.059313, 0.094943, 0.192910", \
+                           "0.059309, 0.094945, 0.192947", \
+                           "0.064653, 0.098930, 0.195160");
                 }
             }
             timing () {
@@ -286,16 +286,16 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.175519, 0.219144, 0.321098", \
-                           "0.204947, 0.248568, 0.350458", \
-                           "0.340365, 0.384598, 0.486694");
+                    values("0.175752, 0.219398, 0.321443", \
+                           "0.205175, 0.248817, 0.350798", \
+                           "0.340621, 0.384863, 0.487044");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.059102, 0.094646, 0.192496", \
-                           "0.059097, 0.094646, 0.192534", \
-                           "0.064538, 0.098722, 0.194775");
+                    values("0.059226, 0.094793, 0.192697", \
+                           "0.059218, 0.094795, 0.192735", \
+                           "0.064633, 0.098850, 0.194969");
                 }
             }
             timing () {
@@ -307,16 +307,16 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.175632, 0.219278, 0.321283", \
-                           "0.205069, 0.248711, 0.350653", \
-                           "0.340548, 0.384793, 0.486935");
+                    values("0.176053, 0.219755, 0.321937", \
+                           "0.205500, 0.249199, 0.351317", \
+                           "0.341108, 0.385383, 0.487687");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.059137, 0.094698, 0.192576", \
-                           "0.059130, 0.094698, 0.192614", \
-                           "0.064539, 0.098754, 0.194847");
+                    values("0.059313, 0.094943, 0.192910", \
+                           "0.059309, 0.094945, 0.192947", \
+                           "0.064653, 0.098930, 0.195160");
                 }
             }
             timing () {
@@ -328,16 +328,16 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 cell_rise ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.184479, 0.228115, 0.330114", \
-                           "0.228976, 0.272612, 0.374589", \
-                           "0.414749, 0.458320, 0.560071");
+                    values("0.184726, 0.228384, 0.330473", \
+                           "0.229226, 0.272884, 0.374952", \
+                           "0.415021, 0.458615, 0.560457");
                 }
                 rise_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.059116, 0.094680, 0.192539", \
-                           "0.059118, 0.094676, 0.192549", \
-                           "0.059131, 0.094752, 0.192728");
+                    values("0.059238, 0.094832, 0.192738", \
+                           "0.059240, 0.094828, 0.192751", \
+                           "0.059254, 0.094896, 0.192930");
                 }
             }
             timing () {
@@ -347,16 +347,16 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 cell_fall ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.207709, 0.229786, 0.283134", \
-                           "0.238984, 0.261064, 0.314411", \
-                           "0.334587, 0.356813, 0.410330");
+                    values("0.207671, 0.229740, 0.283088", \
+                           "0.238946, 0.261017, 0.314364", \
+                           "0.334502, 0.356720, 0.410236");
                 }
                 fall_transition ("delay_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.026295, 0.042233, 0.092436", \
-                           "0.026296, 0.042235, 0.092438", \
-                           "0.026763, 0.042668, 0.092687");
+                    values("0.026322, 0.042257, 0.092463", \
+                           "0.026324, 0.042258, 0.092464", \
+                           "0.026792, 0.042691, 0.092713");
                 }
             }
             internal_power () {
@@ -365,9 +365,9 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006679, 0.006496, 0.006546", \
-                           "0.006715, 0.006531, 0.006557", \
-                           "0.008482, 0.008115, 0.007781");
+                    values("0.006687, 0.006504, 0.006553", \
+                           "0.006723, 0.006539, 0.006564", \
+                           "0.008488, 0.008121, 0.007787");
                 }
             }
             internal_power () {
@@ -376,9 +376,9 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006679, 0.006496, 0.006545", \
-                           "0.006715, 0.006531, 0.006556", \
-                           "0.008481, 0.008114, 0.007780");
+                    values("0.006687, 0.006503, 0.006551", \
+                           "0.006723, 0.006537, 0.006561", \
+                           "0.008483, 0.008115, 0.007782");
                 }
             }
             internal_power () {
@@ -387,9 +387,9 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006696, 0.006513, 0.006561", \
-                           "0.006733, 0.006548, 0.006572", \
-                           "0.008496, 0.008129, 0.007795");
+                    values("0.006705, 0.006522, 0.006572", \
+                           "0.006742, 0.006558, 0.006583", \
+                           "0.008507, 0.008140, 0.007807");
                 }
             }
             internal_power () {
@@ -398,8 +398,8 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006696, 0.006513, 0.006563", \
-                           "0.006733, 0.006549, 0.006574", \
+                    values("0.006705, 0.006521, 0.006569", \
+                           "0.006740, 0.006555, 0.006579", \
                            "0.008500, 0.008133, 0.007799");
                 }
             }
@@ -409,9 +409,9 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006616, 0.006434, 0.006483", \
-                           "0.006652, 0.006469, 0.006495", \
-                           "0.008420, 0.008053, 0.007719");
+                    values("0.006624, 0.006441, 0.006491", \
+                           "0.006660, 0.006476, 0.006502", \
+                           "0.008426, 0.008059, 0.007725");
                 }
             }
             internal_power () {
@@ -420,9 +420,9 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.006616, 0.006433, 0.006483", \
-                           "0.006652, 0.006468, 0.006493", \
-                           "0.008417, 0.008050, 0.007716");
+                    values("0.006624, 0.006440, 0.006488", \
+                           "0.006659, 0.006474, 0.006498", \
+                           "0.008419, 0.008052, 0.007718");
                 }
             }
             internal_power () {
@@ -431,9 +431,9 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 rise_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.005727, 0.005544, 0.005599", \
-                           "0.005297, 0.005114, 0.005160", \
-                           "0.004724, 0.004524, 0.004480");
+                    values("0.005736, 0.005553, 0.005607", \
+                           "0.005305, 0.005122, 0.005168", \
+                           "0.004730, 0.004529, 0.004485");
                 }
             }
             internal_power () {
@@ -441,9 +441,9 @@ library ("gravik__and3or3_1__tt_027C_1v80") {
                 fall_power ("energy_template_3x3") {
                     index_1("0.0200, 0.1000, 0.4000");
                     index_2("0.0010, 0.0050, 0.0200");
-                    values("0.012457, 0.012683, 0.013092", \
-                           "0.012454, 0.012679, 0.013087", \
-                           "0.012486, 0.012683, 0.013080");
+                    values("0.012462, 0.012689, 0.013098", \
+                           "0.012459, 0.012684, 0.013093", \
+                           "0.012491, 0.012688, 0.013085");
                 }
             }
         }

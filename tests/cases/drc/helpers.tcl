@@ -38,8 +38,8 @@ namespace eval ::drct {
 
     # Our cell's GDS, made by 'tclsh scripts/build.tcl'. Its absence is an
     # error: the tests that need it fail, they are never skipped.
-    proc our_gds {} {
-        variable cell
+    proc our_gds {{cell ""}} {
+        if {$cell eq ""} { variable cell; set cell $cell }
         set g [file join $::repo build cells $cell $cell.gds]
         if {![file isfile $g]} {
             error "our cell's GDS $g is absent: run 'tclsh scripts/build.tcl' first"

@@ -1,7 +1,9 @@
 # Gravik
 
 An open teaching library of crosstalk-computing standard cells for SKY130,
-as graded Tcl layout labs. Each lab ships a reference cell written as a Magic
+as graded Tcl layout labs: the polymorphic AND3-OR3 crosstalk gate
+(`labs/and3or3`) and the low-trip threshold inverter that every crosstalk
+gate reads its victim with (`labs/thinv`). Each lab ships a reference cell written as a Magic
 Tcl script that paints and labels every shape, a stub for the student, and a
 Tcl checker that grades a result. The cells abut the kit's high-speed cells
 (sky130_fd_sc_hs) on 3.33 um rows and 0.48 um sites.
@@ -15,18 +17,25 @@ V(m) = m Cc/(Cint + CL) VDD against the simulated trip point
 
 ## On a fresh machine
 
-The main job (builds every cell from source and runs the lab checker on the
-reference):
+The main job (builds every cell from source and grades each lab's
+reference with its checker):
 
-    bash scripts/setup.sh && tclsh scripts/build.tcl && tclsh labs/and3or3/check.tcl labs/and3or3/reference.tcl
+    bash scripts/setup.sh && tclsh scripts/build.tcl && tclsh labs/and3or3/check.tcl labs/and3or3/reference.tcl && tclsh labs/thinv/check.tcl labs/thinv/reference.tcl
 
 The tests (the command that `.ci/run` calls):
 
     bash scripts/setup.sh && tclsh tests/all.tcl
 
-`tests/all.tcl` builds the cells, then runs the levels format, drc, lvs,
-extract, cells, lab and block in order (`tclsh tests/all.tcl lvs` runs one
-level) and ends with the line 'N passed, N failed'. Every test runs; a
+`tests/all.tcl` builds the cells, then checks them in CI groups, in order:
+`central` (the crosstalk cells, the threshold inverter and the routed
+block), `sequential`, `other` (`docs/specification.md`, "Cell
+descriptions"). A group runs only after the groups before it passed; a
+group that did not run is printed as not run. Within a group it runs the
+levels format, drc, lvs, extract, cells, lab and block in order (`tclsh
+tests/all.tcl lvs` runs one level) and ends with the line 'N passed, N
+failed'. A test file run by hand checks every cell, or those named in
+`GRAVIK_CELLS` (`GRAVIK_CELLS=gravik__thinv_1 tclsh tests/lvs/lvs.test`);
+`tests/all.tcl` clears that variable. Every test runs; a
 failing test that `docs/unmet.md` lists as a listed miss (one test named
 exactly, with its reason) is printed and does not count as a failure, and
 a listed test that passes is reported so that its row is removed
@@ -75,13 +84,17 @@ it, when a tool is missing.
 
 ## Layout of the repository
 
-- `labs/and3or3/`: the polymorphic AND3-OR3 lab: `reference.tcl` (the
-  reference cell gravik__and3or3_1), `stub.tcl`, `check.tcl`, the
-  separately written schematic `gravik__and3or3_1.spice`, the Verilog model and
-  the handout.
-- `gravik/`: one Tcl package, one file per sign-off step (config, template,
-  drc, lvs, extract, margin, sim, function, liberty, lef, xor, block,
-  sandbox, signoff, spec, unmet).
+- `labs/<lab>/`: one lab per folder: `cell.tcl` (the cell's description:
+  pins, ports, kind, function, protocol, Liberty arcs, faults; read by
+  every sign-off step), `reference.tcl` (the reference cell), `stub.tcl`,
+  `check.tcl` (the lab's criteria and points), the separately written
+  schematic, the Verilog model and the handout. `labs/and3or3/`: the
+  polymorphic AND3-OR3 gate gravik__and3or3_1; `labs/thinv/`: the
+  threshold inverter gravik__thinv_1.
+- `gravik/`: one Tcl package, one file per sign-off step (config, cells,
+  template, drc, lvs, extract, margin, sim, function, liberty, lef, xor,
+  block, sandbox, signoff, spec, unmet), and the checker frame every lab
+  shares (`checker.tcl`). No file there names a cell or a cell's pins.
 - `views/`: committed LEF and Liberty.
 - `block/`: the routed sky130hs block's sources.
 - `tests/`: tcltest files by level; `tests/cases/` holds test inputs the
@@ -110,6 +123,26 @@ the three RC styles 107.1 mV (low-C, tt, -40 C, V(k-1) side), against the
 specification's 100 mV. At fanout 4 the margin is negative at every corner
 (-82 to -6 mV): the victim drives one threshold inverter.
 
+## The cell gravik__thinv_1
+
+The threshold inverter of the second lab: pin A in, Y = !A out, one
+nfet_01v8_lvt (W 0.77 um) against one pfet_01v8_hvt (W 0.42 um), L
+0.15 um, for a low trip point. 0.96 x 3.33 um (2 sites, 3.20 um2); the
+kit's sky130_fd_sc_hs__inv_1 takes 3 sites (4.80 um2). It is judged by its
+trip against the AND3-OR3 reference's victim levels at the same process,
+temperature and RC style (docs/specification.md, "Threshold inverter").
+
+Figures from the run of 2026-12-17 (`tclsh tests/all.tcl format drc lvs
+extract cells lab` on this machine, tests/extract/margin.test): trip
+0.682-0.698 V over tt/ss x -40/27/125 C; least margin at fanout 1
+110.5 mV (low-C, tt, -40 C, V(k-1) side), against the specification's
+100 mV and the AND3-OR3's own 107.1 mV. Beside inv_1
+(docs/reports/thinv_kit_comparison.md, run 2026-12-17 14:36 UTC): trip
+spread over the six corners 16.1 mV against 85.2 mV; input capacitance
+1.94 fF against 2.92 fF; Y fall delay 25.4 ps against 30.9 ps at fanout 1,
+but Y rise delay 124.0 ps against 62.1 ps (the weak hvt pull-up; on the
+unmet list).
+
 ## CI time
 
 Measured on this project's machine on 2026-12-17, `bash .ci/run` with
@@ -121,7 +154,8 @@ Measured on this project's machine on 2026-12-17, `bash .ci/run` with
   cores suffice.
 
 The known-good controls (three test files) add about two minutes of
-that; the routed block's flow takes two to three minutes. An earlier figure of
+that; the routed block's flow took 65 s in its run of 2026-12-17
+(`tclsh tests/block/block.test`, 3 cores). An earlier figure of
 380 s (commit a628e82, in an earlier session) was not reproduced on this
 day's machine: the commit before this change, 7a39fbd, took 884 s here,
 in a run that shared the machine with other runs.

@@ -44,11 +44,30 @@ enclosure and the met1 spacing).
 |---|---|---|---|
 | `devices` | nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_hvt | - | the only devices a cell may use (sky130_fd_pr__ prefix) |
 
+## Cell descriptions
+
+Each lab folder holds its cell's description, `labs/<lab>/cell.tcl` (the
+keys are listed in `gravik/cells.tcl`): name, kind, CI group, pins with
+direction and use, port order, function, Verilog model expression, the
+stimulus protocol, the Liberty arcs with the stimulus each needs, the
+fixed faults, and for a crosstalk cell its victim net, weights and k. The
+sign-off steps under `gravik/` read the descriptions and name no cell and
+no pin list of their own (`tests/format/cells.test` greps for them). A
+cell's port order, weights and targets are rows below, under the cell's
+name; `tests/format/spec.test` compares them with the descriptions.
+
+CI checks the cells in groups, in this order: `central` (the crosstalk
+cells and the threshold inverter that every crosstalk gate contains, with
+the routed block), `sequential` (cells with state and their Liberty arcs),
+`other`. A group runs only after the groups before it passed; a group not
+run is printed as not run.
+
 ## Pin order
 
 | key | value | unit | meaning |
 |---|---|---|---|
 | `ports.gravik__and3or3_1` | A B C Ct Dis VGND VNB VPB VPWR F | - | .subckt port order: inputs, the kit's power pins, output |
+| `ports.gravik__thinv_1` | A VGND VNB VPB VPWR Y | - | .subckt port order of the threshold inverter |
 
 ## Corners and RC styles
 
@@ -104,6 +123,22 @@ capacitance's dependence on voltage.
 | `weights.gravik__and3or3_1` | A 1 B 1 C 1 Ct 2 k 3 | - | aggressor weights and the margin function's order |
 | `weights.tolerance_pct` | 5.0 | % | each pin's Cc within this of weight x unit, the unit being the mean of Cc_p / w_p |
 
+## Threshold inverter
+
+The threshold-inverter lab (`gravik__thinv_1`) is judged by its trip point
+against the victim levels of the AND3-OR3 reference at the same process,
+temperature and RC style: margin = min(V(k) - Vtrip, Vtrip - V(k-1)), its
+own DC trip (the input at which Y crosses VDD/2) in place of the gate's,
+against `margin.limit_mv` at `margin.judged_fanout` over every RC style.
+It is measured beside the kit's `sky130_fd_sc_hs__inv_1`
+(`docs/reports/thinv_kit_comparison.md`); its targets there:
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `targets.gravik__thinv_1` | trip_spread_vs_kit 1.0 sites_max 2 | - | trip spread (greatest minus least trip over tt/ss x -40/27/125 C) at most this times inv_1's; width at most this many sites (inv_1 has 3) |
+
+Every other figure of the comparison is stated as it comes out.
+
 ## Liberty
 
 | key | value | unit | meaning |
@@ -120,14 +155,18 @@ capacitance's dependence on voltage.
 
 ## Function
 
-The function gate samples F in every evaluation of the 16 (Ct, A, B, C)
-cases and with Dis high, on the extracted netlist at both Liberty corners.
+The function gate samples the cell's output in every case (every
+combination of the description's case pins: the 16 (Ct, A, B, C) cases of
+the AND3-OR3, the two levels of A of the threshold inverter) and in the
+rest state (Dis high for a crosstalk cell; every input low otherwise), on
+the extracted netlist at both Liberty corners, against the description's
+function and the Verilog model.
 
 | key | value | unit | meaning |
 |---|---|---|---|
-| `function.low_pct` | 30.0 | % of VDD | F below this reads 0 |
-| `function.high_pct` | 70.0 | % of VDD | F above this reads 1; between the two it is undecided, a failure |
-| `function.load_ff` | 5.0 | fF | load on F in the function bench |
+| `function.low_pct` | 30.0 | % of VDD | the output below this reads 0 |
+| `function.high_pct` | 70.0 | % of VDD | the output above this reads 1; between the two it is undecided, a failure |
+| `function.load_ff` | 5.0 | fF | load on the output in the function bench |
 
 ## Lab sandbox
 

@@ -35,15 +35,14 @@ with a planted test file and a planted list.
 
 | item | kind | status and reason |
 |---|---|---|
-| Lab: skewed threshold inverter, measured beside sky130_fd_sc_hs__inv_1 | milestone 1 lab | not built |
 | Lab: static configuration latch with reset | milestone 1 lab | not built |
 | Lab: Input-Low-Initializer (transmission gate plus discharge nfet) | milestone 1 lab | not built |
 | Fault: the ILI discharge contact removed | milestone 1 fault | not built (needs the ILI lab) |
-| Margin at -40/27/125 C over tt and ss for the threshold inverter, latch and ILI labs | milestone 1 figures | not built (labs not built) |
+| Margin at -40/27/125 C over tt and ss for the latch and ILI labs | milestone 1 figures | not built (labs not built) |
 | Liberty arcs from Dis and Ct for the latch and ILI labs | milestone 1 views | not built |
 | Cell: regenerative initializer with a tristate inverter | milestone 2 cell | not built |
 | Cell: polymorphic AO21-OA21 (transistor count against the CMOS pair) | milestone 2 cell | not built |
-| Block: a chain of configuration latches driving the polymorphic gates, using every cell, routed on sky130hs | milestone 2 block | not built (the routed block, block/, uses the AND3-OR3 cell and hs cells only) |
+| Block: a chain of configuration latches driving the polymorphic gates, using every cell, routed on sky130hs | milestone 2 block | not built (the routed block, block/, uses the AND3-OR3, the threshold inverter and hs cells) |
 | Cell: 4-input LUT mux tree of transmission gates | milestone 3 cell | not built |
 | Cell: switch-box pass-gate cell controlled by a configuration bit | milestone 3 cell | not built |
 | Cell: CBML gate whose output holds until the next evaluation | milestone 3 cell | not built |
@@ -53,3 +52,8 @@ with a planted test file and a planted list.
 | LEF: aggressor pins A, B, C, Ct usable by the router as written | view | the pins' PORT geometry is the whole met1/met2 finger comb; the block flow routes them through a routing abstract written at run time (gravik/block.tcl, routing_lef) |
 | Victim margin at fanout 4 | figure (reported, no limit set) | -82 to -6 mV at every corner: one threshold inverter per victim |
 | gravik__and3or3_1 area below its CMOS equivalent | figure (no limit set) | 36.76 um2 against 33.57 um2 for sky130_fd_sc_hs__and3_1 + or3_1 + mux2_1 (docs/reports/kit_comparison.md): the coupling field lies beside the devices, not over them |
+| gravik__thinv_1 Y rise delay beside sky130_fd_sc_hs__inv_1 | figure (no limit set; short of the kit cell) | 124.0 ps at fanout 1 and 293.1 ps at fanout 4 against 62.1 and 107.7 ps (docs/reports/thinv_kit_comparison.md, run 2026-12-17 14:36 UTC): the weak pfet_01v8_hvt pull-up that sets the low trip |
+| gravik__thinv_1 Y rise transition beside sky130_fd_sc_hs__inv_1 | figure (no limit set; short of the kit cell) | 105.5 ps at fanout 1 and 340.3 ps at fanout 4 against 51.2 and 108.1 ps (same run) |
+| gravik__thinv_1 leakage with A=0 beside sky130_fd_sc_hs__inv_1 | figure (no limit set; short of the kit cell) | 7.455 pW against 7.236 pW (3 % more; same run); with A=1 it is 7.294 pW against 598.2 pW |
+| gravik__and3or3_1 threshold inverter sizing | cell change (found, not made) | a pfet_01v8_hvt W of 0.44 um (0.84/0.44) gives about 109.9 mV least margin against 107.1 mV today, from DC sweeps on copies of its extracted netlists with the devices resized (not redrawn); the issue keeps the AND3-OR3 as it is |
+| Abutment array: cells flipped left-right | check (not built) | scripts/abut.py places our cells unflipped (rows mirrored about x only); LEF SYMMETRY X Y lets a placer flip them left-right |
