@@ -62,14 +62,14 @@ set cell {
     # (its LEF and Liberty faults are run by tests/cells/lef.test and
     # tests/cells/liberty.test)
     faults {
-        {name finger_shortened patch faults/finger_shortened.patch gate margin passes lvs}
-        {name ct_a_swapped patch faults/ct_a_swapped.patch gate weights passes lvs}
-        {name spacing_cut patch faults/spacing_cut.patch gate {drc_magic drc_klayout} passes {}}
-        {name diffusion_at_edge patch faults/diffusion_at_edge.patch gate {drc_magic drc_klayout} passes {}}
-        {name w_past_tolerance patch faults/w_past_tolerance.patch gate lvs passes {}}
-        {name ports_swapped patch faults/ports_swapped.patch gate lvs passes {}}
-        {name vi_contact_removed patch faults/vi_contact_removed.patch gate lvs passes {}}
-        {name fi_cut patch faults/fi_cut.patch gate lvs passes {}}
+        {name finger_shortened patch faults/finger_shortened.patch why {*rows below the limit*} gate margin passes lvs}
+        {name ct_a_swapped patch faults/ct_a_swapped.patch why {*OUT*} gate weights passes lvs}
+        {name spacing_cut patch faults/spacing_cut.patch why {*li.3*} gate {drc_magic drc_klayout} passes {}}
+        {name diffusion_at_edge patch faults/diffusion_at_edge.patch why {*tap.3*} gate {drc_magic drc_klayout} passes {}}
+        {name w_past_tolerance patch faults/w_past_tolerance.patch why {*property errors*} gate lvs passes {}}
+        {name ports_swapped patch faults/ports_swapped.patch why {*port order*} gate lvs passes {}}
+        {name vi_contact_removed patch faults/vi_contact_removed.patch why {*do not match*} gate lvs passes {}}
+        {name fi_cut patch faults/fi_cut.patch why {*do not match*} gate lvs passes {}}
     }
     figures {margin weights trip delay energy area}
     kit {sky130_fd_sc_hs__and3_1 sky130_fd_sc_hs__or3_1 sky130_fd_sc_hs__mux2_1}

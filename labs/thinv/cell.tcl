@@ -41,17 +41,17 @@ set cell {
     # the fixed faults (patches in tests/cases/faults/thinv): the gates that
     # must fail each, and the gates that must still pass it
     faults {
-        {name pfet_plain patch faults/thinv/pfet_plain.patch gate lvs passes {}}
+        {name pfet_plain patch faults/thinv/pfet_plain.patch why {*do not match*} gate lvs passes {}}
         # (the LEF gate fails it too: the committed LEF's antenna gate
         # area follows W; of the circuit's gates LVS alone fails it)
         {name w_past_tolerance patch faults/thinv/w_past_tolerance.patch gate {lvs lef}
          passes {drc_magic drc_klayout function margin xor}}
-        {name ports_swapped patch faults/thinv/ports_swapped.patch gate lvs
+        {name ports_swapped patch faults/thinv/ports_swapped.patch why {*port order*} gate lvs
          passes {drc_magic drc_klayout function margin lef xor}}
-        {name spacing_cut patch faults/thinv/spacing_cut.patch gate {drc_magic drc_klayout} passes {}}
-        {name y_contact_removed patch faults/thinv/y_contact_removed.patch gate lvs passes {}}
-        {name pin_a_off_shape patch faults/thinv/pin_a_off_shape.patch gate lef passes {}}
-        {name cell_fall_halved patch faults/thinv/cell_fall_halved.patch gate {liberty resim} passes {}}
+        {name spacing_cut patch faults/thinv/spacing_cut.patch why {*li.3*} gate {drc_magic drc_klayout} passes {}}
+        {name y_contact_removed patch faults/thinv/y_contact_removed.patch why {*do not match*} gate lvs passes {}}
+        {name pin_a_off_shape patch faults/thinv/pin_a_off_shape.patch why {*pin A * does not lie on*} gate lef passes {}}
+        {name cell_fall_halved patch faults/thinv/cell_fall_halved.patch why {*cell_fall*} gate {liberty resim} passes {}}
     }
     # the specification's targets beside the kit cell: trip spread at most
     # this times the kit's, width at most this many sites
