@@ -42,8 +42,9 @@ middle of the window between V(k-1) and V(k). *Designing Crosstalk Circuits at 7
 parameter of the inverter in a crosstalk gate.
 
 A strong pull-down and a weak pull-up lower the trip: a low-threshold
-nfet, wide, against a high-threshold pfet at its least width. Section 10.2
-of the dissertation ("PVT variation analysis") shows what goes wrong: the
+nfet, wide, against a high-threshold pfet at its least width. *CROSSTALK
+COMPUTING: CIRCUIT TECHNIQUES, IMPLEMENTATION, AND POTENTIAL APPLICATIONS*,
+section 10.2 ("PVT variation analysis"), shows what goes wrong: the
 trip point moves with process and temperature, and the gate works only
 while the window is wider than that movement; higher-threshold devices
 make the trip less sensitive. The window moves too: V(k) and V(k-1) depend
