@@ -146,18 +146,18 @@ unmet list).
 ## CI time
 
 Measured on this project's machine on 2026-12-17, `bash .ci/run` with
-`HOME` set to an empty folder, each on a fresh clone:
+`HOME` set to an empty folder, each on a fresh clone, both cells in the
+run:
 
-- 981 s on all 8 cores, commit e5fd5d6 (451 passed, 0 failed);
-- 958 s with the run held to 2 cores by `taskset -c 0,1`, commit 9ff986a
-  (451 passed, 0 failed): the test files run one after another, so two
-  cores suffice.
+- 796 s on all 8 cores, commit c65faa2 (622 passed, 0 failed);
+- 956 s with the run held to 2 cores by `taskset -c 0,1`, commit d5f0b5a
+  (622 passed, 0 failed): the test files run one after another, so the
+  second cell did not call for running them in parallel.
 
-The known-good controls (three test files) add about two minutes of
+The known-good controls (three test files) take about two minutes of
 that; the routed block's flow took 65 s in its run of 2026-12-17
-(`tclsh tests/block/block.test`, 3 cores). An earlier figure of
-380 s (commit a628e82, in an earlier session) was not reproduced on this
-day's machine: the commit before this change, 7a39fbd, took 884 s here,
-in a run that shared the machine with other runs.
+(`tclsh tests/block/block.test`, 3 cores). Before the second cell, commit
+ba4cdb2 took 1104 s on 8 cores in a run that shared the machine with
+other runs.
 
 The specification's bound for a CI run is 60 minutes.
