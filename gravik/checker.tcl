@@ -41,7 +41,6 @@ source [file join $::gravik::root gravik sandbox.tcl]
 namespace eval ::check {
     # set by the lab's check.tcl
     variable lab ""
-    variable here ""
     # Backstops on the Magic process that runs a submission, for a single
     # command the sandbox's count cannot stop (a Tcl bignum, a huge
     # string): address space in KiB (Magic builds the reference in 256 MiB)
@@ -262,7 +261,6 @@ namespace eval ::check {
 
     proc main {argv} {
         variable lab
-        variable here
         variable criteria
         set cell [::gravik::cells::get $lab name]
         if {![llength $argv]} { ::usage "no submission given" }

@@ -14,7 +14,6 @@ if {[catch {source [file join [file dirname [file dirname $here]] gravik checker
     exit 2
 }
 set ::check::lab and3or3
-set ::check::here $here
 
 # name -> {points command-prefix description}; the points add up to 100
 set ::check::criteria {
