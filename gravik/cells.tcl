@@ -26,6 +26,9 @@
 #              labelled internal nets
 #   weights    for a crosstalk cell: aggressor pin -> weight
 #   k          for a crosstalk cell: the margin function's order
+#   fingers    for a crosstalk cell: the coupling fixture of its finger
+#              kind (tests/cases/coupling/fixtures.tcl), whose field solve
+#              gives the margin table's row at the field-solved coupling
 #   margin     how the lab's margin is judged: {kind victim} (the cell's own
 #              victim) or {kind trip against CELL input P output O} (this
 #              cell's trip against CELL's victim levels)
@@ -140,7 +143,7 @@ proc ::gravik::cells::check {d {what description}} {
         }
     }
     if {[dict get $d kind] eq "crosstalk"} {
-        foreach k {internal weights k} {
+        foreach k {internal weights k fingers} {
             if {![dict exists $d $k]} { error "gravik: $what: a crosstalk cell needs '$k'" }
         }
         foreach p [dict keys [dict get $d weights]] {

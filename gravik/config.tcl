@@ -59,6 +59,39 @@ set ::gravik::cfg [dict create \
     weights [dict create \
         tolerance_pct 5.0 \
     ] \
+    field [dict create \
+        metals {poly allpoly li1 allli met1 allm1 met2 allm2 met3 allm3 met4 allm4 met5 allm5} \
+        ground_z 0.0 \
+        planar [dict create \
+            fox {4.632 ground poly} \
+            psg {3.9 poly li1} \
+            nild2 {4.05 li1 met1} \
+            nild3 {4.5 met1 met2} \
+            nild4 {4.2 met2 met3} \
+            nild5 {4.1 met3 met4} \
+            nild6 {4.0 met4 met5} \
+            air {2.94 met5 top} \
+        ] \
+        conformal [dict create \
+            iox {3.9 poly 0 0.006 0} \
+            spnit {7.5 iox 0.121 0.0431 0} \
+            lint {7.3 li1 0.075 0.075 0.075} \
+            nild3c {3.5 met1 0 0.03 0} \
+            nild4c {3.5 met2 0 0.03 0} \
+            topox {3.9 met5 0.09 0.07 0} \
+            topnit {7.5 topox 0.54 0.3777 0.4223} \
+        ] \
+        domain_um {30 30} \
+        h_um 0.01 \
+        grade 0.25 \
+        refine 8 \
+        analytic_tolerance_pct 0.5 \
+        convergence_pct 0.2 \
+    ] \
+    coupling [dict create \
+        lengths_um {10 20} \
+        tolerance_pct 15.0 \
+    ] \
     rc_styles [dict create \
         nom ngspice() \
         hrhc ngspice(hrhc) \

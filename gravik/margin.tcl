@@ -236,8 +236,38 @@ namespace eval ::gravik::margin {
         return $rows
     }
 
+    # Rows at the field-solved coupling (docs/specification.md, "Coupling
+    # against the field solve"): each row of the nominal RC style with
+    # every aggressor's Cc multiplied by $factor (the field solve over
+    # Magic's nominal coupling for the cell's finger kind) and Cint raised
+    # by the coupling added, the formula recomputed; rc "field". Reported,
+    # never judged (::verdict reads the RC styles of the margin only).
+    proc field_rows {cell rows factor} {
+        if {![string is double -strict $factor] || $factor <= 0} { error "gravik: field factor '$factor'" }
+        set vdd [::gravik::cfg margin vdd]
+        set weights [::gravik::cells::get $cell weights]
+        set k [::gravik::cells::get $cell k]
+        set out {}
+        foreach r $rows {
+            if {[dict get $r rc] ne "nom"} continue
+            set cc [dict create]
+            set sum 0.0
+            dict for {p c} [dict get $r cc] {
+                dict set cc $p [expr {$c * $factor}]
+                set sum [expr {$sum + $c}]
+            }
+            set cint [expr {[dict get $r cint] + ($factor - 1.0) * $sum}]
+            set f [formula $cc $weights $k [expr {$cint + [dict get $r cl]}] $vdd [dict get $r vtrip]]
+            lappend out [dict merge $r [dict create rc field cc $cc cint $cint factor $factor] $f]
+        }
+        if {![llength $out]} { error "gravik: no row of the nominal RC style to scale" }
+        return $out
+    }
+
     # Verdict over a table: the least margin at the judged fanout against
-    # the limit. Returns {ok worst_row failing_rows}.
+    # the limit, over the rows of the margin's RC styles (a row of another
+    # kind, such as the field rows, is not judged). Returns {ok worst_row
+    # failing_rows}.
     proc verdict {rows} {
         set limit [expr {[::gravik::cfg margin limit_mv] / 1000.0}]
         set fo [::gravik::cfg margin judged_fanout]
@@ -246,6 +276,7 @@ namespace eval ::gravik::margin {
         set n 0
         foreach r $rows {
             if {[dict get $r fanout] != $fo} continue
+            if {[dict get $r rc] ni [::gravik::cfg margin rc_styles]} continue
             incr n
             if {$worst eq "" || [dict get $r margin] < [dict get $worst margin]} { set worst $r }
             if {[dict get $r margin] < $limit} { lappend fails $r }

@@ -136,6 +136,15 @@ namespace eval ::gravik::signoff {
         return [dict create pass $ok detail $detail rows $rows]
     }
 
+    # The margin rows of a crosstalk cell at the field-solved coupling of
+    # its finger kind (its description's `fingers`, a fixture of the
+    # coupling check): reported beside the table, not judged.
+    proc margin_field {cell rows} {
+        set fx [::gravik::cells::get $cell fingers]
+        set factor [::gravik::coupling::field_factor $fx]
+        return [::gravik::margin::field_rows $cell $rows $factor]
+    }
+
     # The margin table of a crosstalk cell's reference (its lab's script,
     # built and extracted), kept in build/victim_levels/<cell>/ under a key
     # made of the script, the margin's configuration and the margin, sim

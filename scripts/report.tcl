@@ -12,7 +12,8 @@ set bad 0
 foreach {kind title} {
     groups "CI groups of cells, in order (a group runs only after the ones before it passed; not run is not passed)"
     gates  "Gate results for the cells"
-    margin "Margin tables (6 corners x 3 RC styles x fanout 1 and 4): each crosstalk cell's victim margin and transient check, each threshold cell's trip margin"
+    coupling "Coupling check: Magic's extraction of the finger fixtures against the field solve (aF per um of facing edge)"
+    margin "Margin tables (6 corners x 3 RC styles x fanout 1 and 4): each crosstalk cell's victim margin, its rows at the field-solved coupling (reported, not judged) and transient check, each threshold cell's trip margin"
     faults "Fault table (fixed list; every row must read 'caught')"
     block  "The routed sky130hs block: DRC and LVS"
     known_good "Known-good controls: the kit's own cells through the gates (a FAIL is a defect of the gate: its test fails, or stands as a listed miss)"

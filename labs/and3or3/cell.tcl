@@ -52,6 +52,9 @@ set cell {
     internal {victim Vi threshold FI}
     weights {A 1 B 1 C 1 Ct 2}
     k 3
+    # the coupling fixture of its finger kind: stacked met1+met2 fingers,
+    # 0.14 um wide at 0.14 um
+    fingers met1met2_array
     margin {kind victim}
     corners {tt_027C_1v80 ss_125C_1v60}
     # the separately written re-simulation bench (tests/cases/liberty) and

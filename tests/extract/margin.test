@@ -33,6 +33,24 @@ foreach cell [cells] {
                 list [dict get $m pass] [llength [dict get $m rows]]
             } -result {1 36}
 
+            test margin-field-1.1-$cell "$cell: the margin at the field-solved coupling of its finger kind ([::gravik::cells::get $cell fingers]): reported, not judged" -body {
+                set m [::gravik::signoff::margin [ref_build $cell] $cell [rundir ref_$cell]]
+                set fx [::gravik::cells::get $cell fingers]
+                set factor [::gravik::coupling::field_factor $fx]
+                set frows [::gravik::signoff::margin_field $cell [dict get $m rows]]
+                set least [tcl::mathfunc::min {*}[lmap r $frows {
+                    if {[dict get $r fanout] == [::gravik::cfg margin judged_fanout]} { dict get $r margin } else continue }]]
+                set text "$cell: rows at the field-solved coupling (rc field: the nominal rows with every aggressor's Cc x [format %.4f $factor],\nthe field solve over Magic's nominal coupling of fixture $fx, and Cint raised by the coupling added; reported, not judged)\n"
+                append text [::gravik::margin::format_table $frows]
+                append text [format "least margin at fanout %d at the field-solved coupling: %.1f mV" [::gravik::cfg margin judged_fanout] [expr {$least * 1000}]]
+                puts $text
+                ::gravik::signoff::record margin $text
+                # the verdict reads the judged rows only: the field rows leave it as it was
+                set v0 [lindex [::gravik::margin::verdict [dict get $m rows]] 1]
+                set v1 [lindex [::gravik::margin::verdict [concat [dict get $m rows] $frows]] 1]
+                list [llength $frows] [lsort -unique [lmap r $frows {dict get $r rc}]] [expr {$factor > 0}] [expr {$v0 eq $v1}]
+            } -result {12 field 1 1}
+
             test margin-1.2-$cell "$cell: the transient check: formula vs peak victim levels, settled levels vs trip" -body {
                 set fr [::gravik::signoff::function [ref_build $cell] $cell [rundir ref_$cell]]
                 set t [::gravik::signoff::transient [ref_build $cell] $cell $fr [rundir ref_$cell]]
@@ -166,6 +184,33 @@ test margin-3.2 {the worst row is the least margin whichever order the rows come
     }
     set out
 } -result {hrhc hrhc}
+
+# the rows at the field-solved coupling: the arithmetic on a planted row,
+# a factor of 2 and of 0.5 seen, and no field row judged
+proc nom_row {} {
+    return [dict create rc nom process tt temp 27 fanout 1 cl 0.0 vtrip 0.6 cint 20e-15 \
+                cc [dict create A 2e-15 B 2e-15 C 2e-15 Ct 4e-15]]
+}
+test margin-field-2.1 {field rows: Cc x factor, Cint raised by the coupling added; V recomputed} -body {
+    set out {}
+    foreach factor {1.0 1.1 2.0 0.5} {
+        set r [lindex [::gravik::margin::field_rows $cell [list [nom_row]] $factor] 0]
+        # V(k) = 3 x 2f x factor / (20f + (factor-1) x 10f) x 1.8
+        lappend out [format "%s %.4f %.2f" [dict get $r rc] [dict get $r vk] [expr {[dict get $r cint] * 1e15}]]
+    }
+    set out
+} -result {{field 0.5400 20.00} {field 0.5657 21.00} {field 0.7200 30.00} {field 0.3600 15.00}}
+test margin-field-2.2 {field rows are made from the nominal rows only} -body {
+    set a [nom_row]; set b [dict replace [nom_row] rc hrhc]; set c [dict replace [nom_row] rc lrlc]
+    llength [::gravik::margin::field_rows $cell [list $b $a $c] 1.1]
+} -result 1
+test margin-field-2.3 {a field row far below the limit leaves the verdict as it was} -body {
+    set bad [dict merge [row nom tt 27 1 0.60 0.59 0.60] [dict create rc field]]
+    lindex [::gravik::margin::verdict [concat [table_with {}] [list $bad]]] 0
+} -result 1
+test margin-field-2.4 {a factor that is not a positive number is an error} -body {
+    ::gravik::margin::field_rows $cell [list [nom_row]] garbled
+} -returnCodes error -match glob -result {*field factor*}
 
 # the trip margin: a threshold cell's trip against the victim levels.
 # Planted rows: one corner just past the limit while the rest pass, once

@@ -75,6 +75,11 @@ foreach {name from to glob} {
         planted $name $from $to
     } -returnCodes error -match glob -result $glob
 }
+test cells-2.no_fingers {a crosstalk description without the fixture of its finger kind is refused} -body {
+    set t [::gravik::util::readfile [file join $::repo labs and3or3 cell.tcl]]
+    set t [regsub -line {^\s*fingers\s+\S+\s*$} $t {}]
+    ::gravik::cells::read [::gravik::util::writefile [file join [rundir plant_no_fingers] cell.tcl] $t]
+} -returnCodes error -match glob -result {*a crosstalk cell needs 'fingers'*}
 test cells-2.garbled {a description cut short is an error} -body {
     set t [::gravik::util::readfile [file join $::repo labs thinv cell.tcl]]
     set f [::gravik::util::writefile [file join [rundir cut] cell.tcl] [string range $t 0 [expr {[string length $t] / 2}]]]

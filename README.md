@@ -79,8 +79,35 @@ The machine needs the EDA tools of this project's machine image on PATH
 (Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, ngspice,
 Icarus Verilog, OpenROAD and OpenSTA, Yosys), the sky130A kit in
 `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`; `scripts/setup.sh`
-installs the Debian packages it uses (tcl, patch, make) and fails, naming
-it, when a tool is missing.
+installs the Debian packages it uses (tcl, patch, make, and python3-numpy
+and python3-scipy for the field solver) and fails, naming it, when a tool
+is missing. It then runs the coupling check and fails when this machine's
+Magic fails it.
+
+## The coupling check
+
+Every margin, weight and verdict of a crosstalk cell rests on the sidewall
+coupling that Magic extracts between facing fingers, and extractors
+disagree on it by a factor of 2. `scripts/setup.sh` runs
+`scripts/coupling_check.tcl`: finger arrays of the kinds the cells draw
+(li1, met1, stacked met1+met2; `tests/cases/coupling/fixtures.tcl`) are
+extracted by Magic at the three RC styles and compared, per um of facing
+edge, with a two-dimensional field solve of their cross-section
+(`scripts/field2d.py`; the stack from the kit's Magic technology file and
+the specification). Each must lie within 15 % of the solve; a Magic that
+reads half or double fails setup, which names its version
+(docs/specification.md, "Coupling against the field solve"). CI prints
+the table, and each crosstalk cell's margin table gains rows at the
+field-solved coupling, reported beside the judged rows.
+
+Figures from the run of tests/extract/coupling.test on 2026-12-17 on
+this machine (Magic 8.3.629), aF per um of facing edge:
+
+| fixture | field solve | Magic nominal | high-C | low-C |
+|---|---|---|---|---|
+| li1, 0.17 at 0.17 um | 77.9 | 82.3 | 84.4 | 78.5 |
+| met1, 0.14 at 0.14 um | 124.8 | 112.8 | 134.3 | 127.1 |
+| met1+met2 stacked, 0.14 at 0.14 um | 249.3 | 226.5 | 277.9 | 261.5 |
 
 ## Layout of the repository
 
@@ -92,14 +119,15 @@ it, when a tool is missing.
   polymorphic AND3-OR3 gate gravik__and3or3_1; `labs/thinv/`: the
   threshold inverter gravik__thinv_1.
 - `gravik/`: one Tcl package, one file per sign-off step (config, cells,
-  template, drc, lvs, extract, margin, sim, function, liberty, lef, xor,
-  block, sandbox, signoff, spec, unmet), and the checker frame every lab
+  template, drc, lvs, extract, coupling, margin, sim, function, liberty,
+  lef, xor, block, sandbox, signoff, spec, unmet), and the checker frame every lab
   shares (`checker.tcl`). No file there names a cell or a cell's pins.
 - `views/`: committed LEF and Liberty.
 - `block/`: the routed sky130hs block's sources.
 - `tests/`: tcltest files by level; `tests/cases/` holds test inputs the
   project writes, among them the fixed fault list as deliberate-test-bug
-  patches (`tests/cases/faults/`), the kit cells of the known-good
+  patches (`tests/cases/faults/`), the coupling fixtures and the field
+  solver's analytic cases (`tests/cases/coupling/`, `tests/cases/field/`), the kit cells of the known-good
   controls (`tests/cases/known_good/`) and the planted test files of the
   listed-miss test (`tests/cases/misses/`).
 - `docs/specification.md`: the project's limits; `docs/unmet.md`: the

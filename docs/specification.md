@@ -116,6 +116,98 @@ The transient tolerance covers what the formula leaves out: the charge that
 Dis injects into Vi as it falls (tens of mV below ground) and the device
 capacitance's dependence on voltage.
 
+## Coupling against the field solve
+
+Every figure of a crosstalk cell rests on the coupling that Magic extracts
+between facing fingers. The coupling check (`gravik/coupling.tcl`) compares
+it with a two-dimensional field solve of the fingers' cross-section, and
+`scripts/setup.sh` runs it: a Magic whose extraction fails it fails setup,
+which names the Magic version it found.
+
+The field solver (`scripts/field2d.py`, Python with NumPy and SciPy) uses
+finite differences on a graded rectilinear grid: a potential at each node,
+a permittivity in each grid cell, the five-point finite-volume stencil;
+conductors are nodes held at a fixed potential, the substrate is a grounded
+plane, and the domain's other edges carry no flux. The charge on each
+conductor (the net flux out of its nodes) with each conductor in turn at
+1 V gives the capacitance matrix per unit length.
+
+The stack. Each metal level's bottom and thickness are read from the
+height line of its Magic type in the kit's Magic technology file
+(`field.metals`). The dielectrics, their permittivities and the conformal
+films are those of the sky130A process stack that KLayout-PEX 0.6.12 ships
+(its sky130A technology, section process_stack), written here once. A
+planar dielectric fills from one plane to another (`ground`: the grounded
+plane; a metal level: that level's bottom; `top`: the domain's top): the
+dielectric laid after a metal level fills the gaps between its shapes. A
+conformal film lies around each shape of the metal (or film) it is on:
+`over` thick on the shape's top, `side` on its sides, and `no_metal` on
+the plane the metal stands on, away from the metal. The stack's films of
+the MiM capacitor metals (capild3, capild4) are not written here: no
+fixture draws a MiM capacitor.
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `field.metals` | poly allpoly li1 allli met1 allm1 met2 allm2 met3 allm3 met4 allm4 met5 allm5 | - | each metal level and the Magic type whose height line gives it |
+| `field.ground_z` | 0.0 | um | the grounded plane: the wells' surface of Magic's height lines |
+| `field.planar.fox` | 4.632 ground poly | k, from, to | field oxide |
+| `field.planar.psg` | 3.9 poly li1 | k, from, to | PSG |
+| `field.planar.nild2` | 4.05 li1 met1 | k, from, to | NILD2, around li1 and up to met1 |
+| `field.planar.nild3` | 4.5 met1 met2 | k, from, to | NILD3, between the met1 shapes and up to met2 |
+| `field.planar.nild4` | 4.2 met2 met3 | k, from, to | NILD4 |
+| `field.planar.nild5` | 4.1 met3 met4 | k, from, to | NILD5 |
+| `field.planar.nild6` | 4.0 met4 met5 | k, from, to | NILD6 |
+| `field.planar.air` | 2.94 met5 top | k, from, to | the stack's top layer, named air there |
+| `field.conformal.iox` | 3.9 poly 0 0.006 0 | k, on, over, side, no_metal (um) | poly's oxide |
+| `field.conformal.spnit` | 7.5 iox 0.121 0.0431 0 | k, on, over, side, no_metal | poly's nitride spacer, over iox |
+| `field.conformal.lint` | 7.3 li1 0.075 0.075 0.075 | k, on, over, side, no_metal | li1's nitride |
+| `field.conformal.nild3c` | 3.5 met1 0 0.03 0 | k, on, over, side, no_metal | met1's sidewall film |
+| `field.conformal.nild4c` | 3.5 met2 0 0.03 0 | k, on, over, side, no_metal | met2's sidewall film |
+| `field.conformal.topox` | 3.9 met5 0.09 0.07 0 | k, on, over, side, no_metal | met5's oxide |
+| `field.conformal.topnit` | 7.5 topox 0.54 0.3777 0.4223 | k, on, over, side, no_metal | the top nitride, over topox |
+| `field.domain_um` | 30 30 | um | half-width and height of the solved domain |
+| `field.h_um` | 0.01 | um | grid spacing near the conductors |
+| `field.grade` | 0.25 | - | growth of the spacing per um of distance from the conductors |
+| `field.refine` | 8 | - | the spacing falls to h / refine at a conductor's edges |
+| `field.analytic_tolerance_pct` | 0.5 | % | the solver against three analytic cases at this grid: parallel plates with two dielectrics in series, a coaxial line, coplanar strips of no thickness |
+| `field.convergence_pct` | 0.2 | % | the met1 fixture's coupling at h and at h/2 agrees within this |
+
+The fixtures (`tests/cases/coupling/fixtures.tcl`) are finger arrays of the
+kinds and spacings the cells draw: li1 (0.17 um wide at 0.17 um), met1
+(0.14 at 0.14) and stacked met1+met2 (0.14 at 0.14, the AND3-OR3's
+coupling field), five fingers each. Each is drawn in Magic at two lengths
+and extracted at every RC style by the cells' own extraction; the coupling
+per um of facing edge is the middle finger's coupling to its neighbour at
+the longer length less that at the shorter, over the difference of the
+lengths, so that the finger ends drop out.
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `coupling.lengths_um` | 10 20 | um | the two finger lengths of each fixture |
+| `coupling.tolerance_pct` | 15.0 | % | Magic's coupling per um of each fixture at every RC style within this of the field solve; half or double the solved value fails |
+
+The difference that remains. The check compares the long straight part of
+parallel fingers in two dimensions: it leaves out the finger ends, bends,
+buses and pads (three-dimensional fields, which neither the fixtures'
+difference nor the 2D solve holds), the coupling to fingers beyond the
+nearest, and any variation of the dielectrics (the solve is at the stack's
+nominal values; Magic's high-C and low-C styles are compared with the same
+nominal solve). In the run of 2026-12-17 on this machine (Magic 8.3.629,
+`tests/extract/coupling.test`), Magic's nominal style was 9.6 % low on the
+met1 array, 9.2 % low on the stacked array and 5.6 % high on li1; its
+high-C style up to 11.5 % high; and its low-C style gave more coupling
+than the nominal on both metal fixtures, so the RC styles do not bracket
+the sidewall coupling, and no order of them is judged.
+
+The margin table of each crosstalk cell gains rows at the field-solved
+coupling (rc `field`): each nominal row with every aggressor's Cc
+multiplied by the field solve over Magic's nominal coupling of the
+fixture of the cell's finger kind (its description's `fingers`), Cint
+raised by the coupling added, and the formula recomputed. They are
+reported, not judged: the fixture's factor is applied to all of the cell's
+coupling, its fingers' ends, buses and pads included, which the 2D solve
+does not hold.
+
 ## Coupling weights
 
 | key | value | unit | meaning |
