@@ -300,6 +300,13 @@ proc ::gravik::coupling::pair_coupling {netlist a b} {
     return $c
 }
 
+# Grid convergence: the solves at h (a) and at h/2 (b) agree within
+# field.convergence_pct of b.
+proc ::gravik::coupling::converged {a b} {
+    if {$b <= 0} { error "gravik: a solve of $b at h/2" }
+    return [expr {100.0 * abs($a - $b) / $b <= [::gravik::cfg field convergence_pct] + 1e-12}]
+}
+
 # Verdict of one ratio (Magic / field solve) against the tolerance.
 proc ::gravik::coupling::within {ratio} {
     set tol [expr {[::gravik::cfg coupling tolerance_pct] / 100.0}]

@@ -264,6 +264,18 @@ namespace eval ::gravik::margin {
         return $out
     }
 
+    # The row of least margin at fanout $fo among $rows (every row given,
+    # of whatever RC style or kind); none at that fanout is an error.
+    proc least_row {rows fo} {
+        set worst {}
+        foreach r $rows {
+            if {[dict get $r fanout] != $fo} continue
+            if {$worst eq "" || [dict get $r margin] < [dict get $worst margin]} { set worst $r }
+        }
+        if {$worst eq ""} { error "gravik: no row at fanout $fo" }
+        return $worst
+    }
+
     # Verdict over a table: the least margin at the judged fanout against
     # the limit, over the rows of the margin's RC styles (a row of another
     # kind, such as the field rows, is not judged). Returns {ok worst_row

@@ -86,7 +86,10 @@ foreach group $groups {
             set cf [file join $root build tests [file rootname [file tail $f]].counts]
             file mkdir [file dirname $cf]
             file delete $cf
+            set t0 [clock milliseconds]
             set rc [catch {exec [info nameofexecutable] $f -verbose e >@ stdout 2>@ stderr} msg opts]
+            # the file's wall time, printed for the CI-time figures of README.md
+            puts [format "==== %s: %.0f s" [file tail $f] [expr {([clock milliseconds] - $t0) / 1000.0}]]
             # tcltest prints "<file>: Total N Passed N Skipped N Failed N"; the file
             # itself writes the same counts, and each test's outcome, to
             # build/tests/<name>.counts (tests/testutil.tcl)

@@ -12,7 +12,10 @@ set tol [expr {[::gravik::cfg coupling tolerance_pct] / 100.0}]
 set rcs [::gravik::cfg margin rc_styles]
 
 test coupling-1.1 "this machine's Magic: every fixture's coupling per um at every RC style within the tolerance of the field solve" -body {
-    set ::R [::gravik::coupling::check [rundir real]]
+    # the check as setup ran it (kept in build/coupling under a key of
+    # Magic's version, the stack, the fixtures and the code: run anew
+    # when one of them changed)
+    set ::R [::gravik::coupling::results]
     set t "Magic [::gravik::coupling::magic_version] against the field solve (field: scripts/field2d.py on the stack of docs/specification.md)\n"
     append t [::gravik::coupling::format_rows [dict get $::R rows]]
     puts $t
@@ -174,7 +177,10 @@ set tol [expr {[::gravik::cfg coupling tolerance_pct] / 100.0}]
 set rcs [::gravik::cfg margin rc_styles]
 
 test coupling-1.1 "this machine's Magic: every fixture's coupling per um at every RC style within the tolerance of the field solve" -body {
-    set ::R [::gravik::coupling::check [rundir real]]
+    # the check as setup ran it (kept in build/coupling under a key of
+    # Magic's version, the stack, the fixtures and the code: run anew
+    # when one of them changed)
+    set ::R [::gravik::coupling::results]
     set t "Magic [::gravik::coupling::magic_version] against the field solve (field: scripts/field2d.py on the stack of docs/specification.md)\n"
     append t [::gravik::coupling::format_rows [dict get $::R rows]]
     puts $t

@@ -53,8 +53,14 @@ test field-2.convergence {the met1 fixture's coupling at the grid h and at h/2 a
     set b [::gravik::coupling::solve met1_array $fx [rundir conv_h2] [dict create h [expr {$h / 2.0}]]]
     set d [expr {100.0 * abs($a - $b) / $b}]
     puts [format "  met1_array: %.3f aF/um at h %.4f um, %.3f at h %.4f um: %.3f %% apart (at most %.2f %%)" $a $h $b [expr {$h / 2}] $d [::gravik::cfg field convergence_pct]]
-    expr {$d <= [::gravik::cfg field convergence_pct]}
+    ::gravik::coupling::converged $a $b
 } -result 1
+test field-2.convergence_edge {the convergence check fails just past its limit on each side and passes just inside} -body {
+    set c [expr {[::gravik::cfg field convergence_pct] / 100.0}]
+    lmap f [list [expr {1 + $c + 1e-5}] [expr {1 - $c - 1e-5}] [expr {1 + $c - 1e-5}] [expr {1 - $c + 1e-5}]] {
+        ::gravik::coupling::converged [expr {100.0 * $f}] 100.0
+    }
+} -result {0 0 1 1}
 
 # ------------------------------------------------------------ garbled inputs
 proc solver_error {stack_text {geo_text ""}} {

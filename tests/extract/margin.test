@@ -26,6 +26,7 @@ foreach cell [cells] {
         victim {
             test margin-1.1-$cell "$cell: the reference's least margin at fanout 1 meets the limit at every corner and RC style" -body {
                 set m [::gravik::signoff::margin [ref_build $cell] $cell [rundir ref_$cell]]
+                set ::MARGIN($cell) $m
                 puts [::gravik::margin::format_table [dict get $m rows]]
                 puts [dict get $m detail]
                 ::gravik::signoff::record margin "$cell: victim margin\n[::gravik::margin::format_table [dict get $m rows]]"
@@ -34,12 +35,16 @@ foreach cell [cells] {
             } -result {1 36}
 
             test margin-field-1.1-$cell "$cell: the margin at the field-solved coupling of its finger kind ([::gravik::cells::get $cell fingers]): reported, not judged" -body {
-                set m [::gravik::signoff::margin [ref_build $cell] $cell [rundir ref_$cell]]
+                # the table of margin-1.1, or the same computed anew when it did not run
+                if {[info exists ::MARGIN($cell)]} {
+                    set m $::MARGIN($cell)
+                } else {
+                    set m [::gravik::signoff::margin [ref_build $cell] $cell [rundir ref_$cell]]
+                }
                 set fx [::gravik::cells::get $cell fingers]
                 set factor [::gravik::coupling::field_factor $fx]
                 set frows [::gravik::signoff::margin_field $cell [dict get $m rows]]
-                set least [tcl::mathfunc::min {*}[lmap r $frows {
-                    if {[dict get $r fanout] == [::gravik::cfg margin judged_fanout]} { dict get $r margin } else continue }]]
+                set least [dict get [::gravik::margin::least_row $frows [::gravik::cfg margin judged_fanout]] margin]
                 set text "$cell: rows at the field-solved coupling (rc field: the nominal rows with every aggressor's Cc x [format %.4f $factor],\nthe field solve over Magic's nominal coupling of fixture $fx, and Cint raised by the coupling added; reported, not judged)\n"
                 append text [::gravik::margin::format_table $frows]
                 append text [format "least margin at fanout %d at the field-solved coupling: %.1f mV" [::gravik::cfg margin judged_fanout] [expr {$least * 1000}]]
@@ -208,6 +213,17 @@ test margin-field-2.3 {a field row far below the limit leaves the verdict as it 
     set bad [dict merge [row nom tt 27 1 0.60 0.59 0.60] [dict create rc field]]
     lindex [::gravik::margin::verdict [concat [table_with {}] [list $bad]]] 0
 } -result 1
+test margin-field-2.least {the least field row is the least margin whichever order the rows come in, fanout 4 left out} -body {
+    set a [dict merge [row nom tt 27 1 0.80 0.55 0.68] {rc field}]
+    set b [dict merge [row nom ss 125 1 0.79 0.50 0.68] {rc field}]
+    set c [dict merge [row nom tt -40 4 0.60 0.55 0.68] {rc field}]
+    set out {}
+    foreach rows [list [list $a $b $c] [list $c $b $a]] {
+        set w [::gravik::margin::least_row $rows 1]
+        lappend out "[dict get $w process] [dict get $w temp]"
+    }
+    lappend out [catch {::gravik::margin::least_row [list $c] 1}]
+} -result {{ss 125} {ss 125} 1}
 test margin-field-2.4 {a factor that is not a positive number is an error} -body {
     ::gravik::margin::field_rows $cell [list [nom_row]] garbled
 } -returnCodes error -match glob -result {*field factor*}

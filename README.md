@@ -100,8 +100,8 @@ reads half or double fails setup, which names its version
 the table, and each crosstalk cell's margin table gains rows at the
 field-solved coupling, reported beside the judged rows.
 
-Figures from the run of tests/extract/coupling.test on 2026-12-17 on
-this machine (Magic 8.3.629), aF per um of facing edge:
+Figures from the CI run of commit 92d74d9 on 2026-12-17 on this machine
+(tests/extract/coupling.test, Magic 8.3.629), aF per um of facing edge:
 
 | fixture | field solve | Magic nominal | high-C | low-C |
 |---|---|---|---|---|
@@ -149,7 +149,10 @@ this machine): Cc per unit 2.14 fF (nominal), 2.63 fF (high-C),
 2.46 fF (low-C); least victim margin at fanout 1 over tt/ss x -40/27/125 C x
 the three RC styles 107.1 mV (low-C, tt, -40 C, V(k-1) side), against the
 specification's 100 mV. At fanout 4 the margin is negative at every corner
-(-82 to -6 mV): the victim drives one threshold inverter.
+(-82 to -6 mV): the victim drives one threshold inverter. At the
+field-solved coupling (Cc x 1.1008, the stacked fixture's field solve over
+Magic's nominal value) the least margin at fanout 1 is 123.7 mV (tt,
+-40 C; CI run of commit 92d74d9), a row reported, not judged.
 
 ## The cell gravik__thinv_1
 

@@ -192,8 +192,8 @@ buses and pads (three-dimensional fields, which neither the fixtures'
 difference nor the 2D solve holds), the coupling to fingers beyond the
 nearest, and any variation of the dielectrics (the solve is at the stack's
 nominal values; Magic's high-C and low-C styles are compared with the same
-nominal solve). In the run of 2026-12-17 on this machine (Magic 8.3.629,
-`tests/extract/coupling.test`), Magic's nominal style was 9.6 % low on the
+nominal solve). In the CI run of commit 92d74d9 on 2026-12-17 on this
+machine (Magic 8.3.629, `tests/extract/coupling.test`), Magic's nominal style was 9.6 % low on the
 met1 array, 9.2 % low on the stacked array and 5.6 % high on li1; its
 high-C style up to 11.5 % high; and its low-C style gave more coupling
 than the nominal on both metal fixtures, so the RC styles do not bracket

@@ -62,6 +62,17 @@ V(3) fall: more coupling raises both, and a larger Vi node lowers both.
 Second, Vtrip must lie between them. The reference cell gets a low trip
 point from an `nfet_01v8_lvt` (W 0.84) against a `pfet_01v8_hvt` (W 0.42).
 
+How far to trust Cc: Magic computes the coupling between facing fingers
+from a per-layer sidewall model, and extractors disagree on it by a factor
+of 2. The project checks Magic against a two-dimensional field solve of
+finger arrays like yours (`docs/specification.md`, "Coupling against the
+field solve"; setup fails on a Magic that is off by more than 15 %). For
+stacked met1+met2 fingers at 0.14 um spacing the solve gives about 10 %
+more coupling than Magic 8.3.629 (249.3 against 226.5 aF per um in the
+CI run of commit 92d74d9 on 2026-12-17). The margin table in CI shows
+the reference's margin at the field-solved coupling beside the judged
+rows; your grade uses Magic's numbers.
+
 ## Drawing rules of the lab
 
 - Units: write every coordinate in um. The driver sets `units microns` and
