@@ -350,7 +350,6 @@ def solve(st, conds, h, grade, refine):
                 raise InputError(f"conductor {net} covers no grid node")
             owner[m] = i
     # cells inside a conductor need no dielectric; every other must have one
-    inside = np.zeros_like(eps, dtype=bool)
     o = owner >= 0
     inside = o[:-1, :-1] & o[1:, :-1] & o[:-1, 1:] & o[1:, 1:]
     gap = np.isnan(eps) & ~inside

@@ -176,19 +176,21 @@ unmet list).
 
 ## CI time
 
-Measured on this project's machine on 2026-12-17, `bash .ci/run` with
-`HOME` set to an empty folder, each on a fresh clone, both cells in the
-run:
+Measured with `bash .ci/run` on a fresh clone, `HOME` set to an empty
+folder, both cells in the run:
 
-- 796 s on all 8 cores, commit c65faa2 (622 passed, 0 failed);
-- 956 s with the run held to 2 cores by `taskset -c 0,1`, commit d5f0b5a
-  (622 passed, 0 failed): the test files run one after another, so the
-  second cell did not call for running them in parallel.
-
-The known-good controls (three test files) take about two minutes of
-that; the routed block's flow took 65 s in its run of 2026-12-17
-(`tclsh tests/block/block.test`, 3 cores). Before the second cell, commit
-ba4cdb2 took 1104 s on 8 cores in a run that shared the machine with
-other runs.
+- 1516 s on 8 cores, commit f004614 on 2026-12-17 (677 passed, 0 failed).
+  `tests/all.tcl` prints each test file's wall time; the longest in that
+  run: faults.test 275 s, lab.test 157 s, margin.test 146 s, block.test
+  138 s, garbled.test 119 s, liberty.test 89 s, drc_tools.test 83 s. The
+  coupling check takes about 30 s in setup (24 Magic runs and three field
+  solves) and the field solver's tests 14 s;
+- in an earlier session on 2026-12-17: 796 s on 8 cores (commit c65faa2)
+  and 956 s held to 2 cores by `taskset -c 0,1` (commit d5f0b5a), 622
+  passed each; the runs that closed that session took 965 s (commit
+  e981899, in this folder) and 1532 s (the same commit, in the stop's own
+  run), so the same commit's time differs by half between runs on this
+  machine. The test files run one after another; the one run held to 2
+  cores (956 s) took a fifth longer than the one on 8 (796 s).
 
 The specification's bound for a CI run is 60 minutes.
