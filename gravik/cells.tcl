@@ -240,6 +240,20 @@ proc ::gravik::cells::supply_node {d p} {
     return [expr {[dict get $d supply $p] in {power nwell} ? "vdd" : "0"}]
 }
 
+# The nodes a bench connects an instance's ports to, in the order $ports:
+# vpwr for power and nwell pins, $ground for ground and pwell pins, and
+# every other port by its own name in lower case.
+proc ::gravik::cells::bench_nodes {d ports {ground 0}} {
+    set d [desc $d]
+    return [lmap p $ports {
+        switch -- [supply_node $d $p] {
+            vdd { string cat vpwr }
+            0 { set ground }
+            default { string tolower $p }
+        }
+    }]
+}
+
 # The rest state of the inputs: the protocol pin high, every other input
 # low. Returns dict pin -> 0|1.
 proc ::gravik::cells::rest_state {d} {

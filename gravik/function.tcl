@@ -204,14 +204,7 @@ proc ::gravik::function::deck {cell netlist corner_name rundir} {
     set extra [probed $cell]
     set probe [::gravik::margin::probe_netlist $netlist $cell $extra \
         [file join $rundir probe_$corner_name.spice]]
-    set conn {}
-    foreach p $ports {
-        switch -- [::gravik::cells::supply_node $cell $p] {
-            vdd { lappend conn vpwr }
-            0 { lappend conn 0 }
-            default { lappend conn [string tolower $p] }
-        }
-    }
+    set conn [::gravik::cells::bench_nodes $cell $ports 0]
     set ins [::gravik::cells::inputs $cell]
     set n [llength [cases $cell]]
     set L {}

@@ -79,14 +79,7 @@ namespace eval ::gravik::margin {
     proc bench_body {probe cell ports vdd} {
         set d ".include $probe\n"
         append d "Vvpwr vpwr 0 $vdd\nVvgnd vgnd 0 0\n"
-        set conn {}
-        foreach p $ports {
-            switch -- [::gravik::cells::supply_node $cell $p] {
-                vdd { lappend conn vpwr }
-                0 { lappend conn vgnd }
-                default { lappend conn [string tolower $p] }
-            }
-        }
+        set conn [::gravik::cells::bench_nodes $cell $ports vgnd]
         foreach p [::gravik::cells::inputs $cell] {
             append d "V[string tolower $p] [string tolower $p] 0 0\n"
         }
@@ -317,14 +310,7 @@ namespace eval ::gravik::margin {
         set rundir [file normalize $rundir]
         file mkdir $rundir
         set ports [::gravik::sim::subckt_ports $netlist $cell]
-        set conn {}
-        foreach p $ports {
-            switch -- [::gravik::cells::supply_node $cell $p] {
-                vdd { lappend conn vpwr }
-                0 { lappend conn 0 }
-                default { lappend conn [string tolower $p] }
-            }
-        }
+        set conn [::gravik::cells::bench_nodes $cell $ports 0]
         set half [expr {$vdd / 2.0}]
         set dc [header $process $temp $vdd]
         append dc ".include [file normalize $netlist]\nVvpwr vpwr 0 $vdd\n"

@@ -80,6 +80,10 @@ test cells-2.no_fingers {a crosstalk description without the fixture of its fing
     set t [regsub -line {^\s*fingers\s+\S+\s*$} $t {}]
     ::gravik::cells::read [::gravik::util::writefile [file join [rundir plant_no_fingers] cell.tcl] $t]
 } -returnCodes error -match glob -result {*a crosstalk cell needs 'fingers'*}
+test cells-2.bench_nodes {bench nodes: supplies by role, signals by name, in the order given} -body {
+    list [::gravik::cells::bench_nodes gravik__thinv_1 {A VGND VNB VPB VPWR Y}] \
+         [::gravik::cells::bench_nodes gravik__thinv_1 {Y VPWR VGND A} vgnd]
+} -result {{a 0 0 vpwr vpwr y} {y vpwr vgnd a}}
 test cells-2.garbled {a description cut short is an error} -body {
     set t [::gravik::util::readfile [file join $::repo labs thinv cell.tcl]]
     set f [::gravik::util::writefile [file join [rundir cut] cell.tcl] [string range $t 0 [expr {[string length $t] / 2}]]]
